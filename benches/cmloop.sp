@@ -1,0 +1,39 @@
+* cmloop.sp: common-mode loop gain of the amplification phase
+* ==============================================================================
+* cmloop.sp                   Common-mode loop gain in amplification
+* ==============================================================================
+
+.include spice/nextstage.spice
+.include benches/phase2.spice
+
+* ------------------------------------------------------------------------------
+* Break at the amplifier's cmc, differential loop closed
+* ------------------------------------------------------------------------------
+vgatep   gate_p    xp       0
+vgaten   gate_n    xn       0
+vcmcdrive cmc      0        dc 1.0 ac 1
+
+.control
+set num_threads=1
+set loop_break = 2
+.endc
+
+.include benches/phase2_search.spice
+
+.control
+if $centred eq 1
+  ac dec 50 10k 10g
+  let gain = -v(cmc_fb) / v(cmc)
+  let gain_db = db(gain)
+  let gain_deg = 180 / pi * cph(gain)
+  let dc_gain_db = gain_db[0]
+  print dc_gain_db
+  meas ac ugf when gain_db=0 fall=1
+  meas ac phase_at_ugf find gain_deg at=ugf
+  let ugf_mhz = ugf / 1e6
+  let phase_margin_deg = 180 + phase_at_ugf
+  print ugf_mhz
+  print phase_margin_deg
+end
+.endc
+.end

@@ -1,0 +1,106 @@
+* ==============================================================================
+* phase2_search.spice         DC search that centres the static phase-2 circuit
+* ==============================================================================
+* Bisects the cmc level, and for each level the X difference, until the
+* outputs sit at zero difference and at vcm, and moves the bootstrap ties
+* until each held gate sits at its output plus vdd. The
+* deck sets loop_break beforehand: 1 where it drives the gates, 2 where it
+* drives cmc, 0 where both loops are closed.
+
+.control
+op
+let first_supply = v(vdd)
+let first_target = v(vcm_src)
+let first_centre = v(vcmx)
+let first_source = v(pb_out)
+set supply_level = $&first_supply
+set source_level = $&first_source
+set target_level = $&first_target
+set centre_level = $&first_centre
+
+* Loop state lives in the const plot, which every later op plot still sees.
+setplot const
+let supply = $supply_level
+let target = $target_level
+let centre = $centre_level
+let cmc_low = $source_level - 0.15
+let cmc_high = $source_level + 0.15
+let diff_window = 0.1
+let diff_steps = 20
+let diff = 0
+let level = 0
+let gate_p = 0
+let gate_n = 0
+let boot_p = supply + target
+let boot_n = supply + target
+let load_p = supply + target
+let load_n = supply + target
+let outer = 0
+let inner = 0
+
+* The difference is settled for every trial cmc, because a clipped output
+* would mislead the common-mode decision. After the first level it is searched
+* in a narrow window about its last value, which moves little with cmc.
+while outer < 18
+  let level = (cmc_low + cmc_high) / 2
+  alter vtcmc dc = $&level
+  if $loop_break = 2
+    alter vcmcdrive dc = $&level
+  end
+  let diff_low = diff - diff_window
+  let diff_high = diff + diff_window
+  let inner = 0
+  while inner < diff_steps
+    let diff = (diff_low + diff_high) / 2
+    let gate_p = centre - diff / 2
+    let gate_n = centre + diff / 2
+    alter vtxp dc = $&gate_p
+    alter vtxn dc = $&gate_n
+    if $loop_break = 1
+      alter vgatep dc = $&gate_p
+      alter vgaten dc = $&gate_n
+    end
+    op
+    if v(voutp) - v(voutn) > 0
+      let diff_high = diff
+    else
+      let diff_low = diff
+    end
+    let inner = inner + 1
+  end
+  let diff_window = 0.002
+  let diff_steps = 12
+
+  if (v(voutp) + v(voutn)) / 2 > target
+    let cmc_low = level
+  else
+    let cmc_high = level
+  end
+
+  * Bootstrap ties move until each held gate sits at its source plus vdd,
+  * which makes up for the leakage that the 1 GOhm tie alone would lose.
+  let boot_p = boot_p + v(voutp) + supply - v(xsamp.gflip_p)
+  let boot_n = boot_n + v(voutn) + supply - v(xsamp.gflip_n)
+  let load_p = load_p + v(voutp) + supply - v(xload.xsamp.gin_p)
+  let load_n = load_n + v(voutn) + supply - v(xload.xsamp.gin_n)
+  alter vtflp dc = $&boot_p
+  alter vtfln dc = $&boot_n
+  alter vtldp dc = $&load_p
+  alter vtldn dc = $&load_n
+  let outer = outer + 1
+end
+
+* Final point and its checks
+op
+let out_diff_mv = (v(voutp) - v(voutn)) * 1e3
+let out_cm_mv = ((v(voutp) + v(voutn)) / 2 - target) * 1e3
+let flip_gate_p = v(xsamp.gflip_p) / (v(voutp) + supply) - 1
+let flip_gate_n = v(xsamp.gflip_n) / (v(voutn) + supply) - 1
+print out_diff_mv out_cm_mv flip_gate_p flip_gate_n
+set centred = 0
+if abs(flip_gate_p) < 0.1 & abs(flip_gate_n) < 0.1 & abs(out_diff_mv) < 5 & abs(out_cm_mv) < 5
+  set centred = 1
+else
+  echo "phase2: operating point not centred or flip switch off"
+end
+.endc

@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# transfer_post.py            Residue figures from the transfer bench record
+# ==============================================================================
+"""Reads the record that benches/transfer.sp writes and prints the stage's figures.
+
+The record is an ngspice wrdata file with one time column and these vectors:
+vin (applied differential input), vres (differential residue), vocm (output
+common mode), vcm (common-mode pin), vref (reference difference at the pins),
+code1 and code0 (registered code bits) and ivdd (current into the supply
+source, negative while it delivers power).
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+COLUMNS = ("vin", "vres", "vocm", "vcm", "vref", "code1", "code0", "ivdd")
+
+# ------------------------------------------------------------------------------
+# Timing within one period (seconds after the period starts)
+# ------------------------------------------------------------------------------
+SAMPLE_AT = 22.5e-9     # just before ph1 falls
+RESIDUE_AT = 47.5e-9    # just before ph2 falls
+CODE_AT = 10e-9         # in the next period's ph1, after ph2 fall registered it
+CM_LIMIT = 5e-3
+
+
+class RecordError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def read_record(path):
+    if not os.path.isfile(path):
+        raise RecordError(f"no record at {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise RecordError(f"{path}: first line is not a header starting with time")
+        names = [name.lower() for name in header]
+        missing = [name for name in COLUMNS if name not in names]
+        if missing:
+            raise RecordError(f"{path}: missing columns {', '.join(missing)}")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise RecordError(f"{path}: unreadable line ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise RecordError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise RecordError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def value_at(record, name, time):
+    times = record["time"]
+    if time < times[0] or time > times[-1]:
+        raise RecordError(f"{name} wanted at {time * 1e9:.2f} ns, outside the record")
+    return float(np.interp(time, times, record[name]))
+
+
+def code_of(code1, code0, high):
+    bits = []
+    for value in (code1, code0):
+        if value > 0.9 * high:
+            bits.append(1)
+        elif value < 0.1 * high:
+            bits.append(0)
+        else:
+            raise RecordError(f"code bit at {value:.3f} V is not a logic level")
+    code = 2 * bits[0] + bits[1]
+    if code == 3:
+        raise RecordError("code 11 is not a 1.5-bit code")
+    return code - 1
+
+
+# ------------------------------------------------------------------------------
+# Levels
+# ------------------------------------------------------------------------------
+
+def levels(record, period, prelude, count, vdd):
+    rows = []
+    for index in range(count):
+        start = (prelude + index) * period
+        rows.append({
+            "vin": value_at(record, "vin", start + SAMPLE_AT),
+            "vres": value_at(record, "vres", start + RESIDUE_AT),
+            "vref": value_at(record, "vref", start + RESIDUE_AT),
+            "d": code_of(value_at(record, "code1", start + period + CODE_AT),
+                         value_at(record, "code0", start + period + CODE_AT), vdd),
+        })
+    return rows
+
+
+def power_mw(record, start, stop, vdd):
+    """Mean supply power over whole periods of a uniformly sampled record."""
+    times = record["time"]
+    inside = (times >= start) & (times < stop)
+    if stop > times[-1] or np.count_nonzero(inside) < 10:
+        raise RecordError("the record does not cover the staircase for power")
+    steps = np.diff(times[inside])
+    if np.ptp(steps) > 1e-3 * np.mean(steps):
+        raise RecordError("the record is not uniformly sampled")
+    return -float(np.mean(record["ivdd"][inside])) * vdd * 1e3
+
+
+def prelude_cm(record, period, prelude):
+    settle = []
+    for cycle in range(prelude):
+        time = cycle * period + RESIDUE_AT
+        settle.append(value_at(record, "vocm", time) - value_at(record, "vcm", time))
+    return settle
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def gain_error_pct(rows, minimum_levels=3):
+    worst = None
+    for d in (-1, 0, 1):
+        group = [row for row in rows if row["d"] == d]
+        if len(group) < minimum_levels:
+            raise RecordError(f"only {len(group)} levels decided D = {d:+d}")
+        vin = np.array([row["vin"] for row in group])
+        vres = np.array([row["vres"] for row in group])
+        slope = np.polyfit(vin, vres, 1)[0]
+        error = abs(slope / 2.0 - 1.0) * 100.0
+        if worst is None or error > worst:
+            worst = error
+    return worst
+
+
+def input_error_mv(rows):
+    worst = 0.0
+    for row in rows:
+        vref = row["vref"]
+        vres = min(max(row["vres"], -vref), vref)
+        rebuilt = (row["d"] * vref + vres) / 2.0
+        worst = max(worst, abs(rebuilt - row["vin"]))
+    return worst * 1e3
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--record", default=None)
+    parser.add_argument("--period", type=float, default=50e-9)
+    parser.add_argument("--prelude", type=int, required=True)
+    parser.add_argument("--levels", type=int, required=True)
+    parser.add_argument("--vdd", type=float, default=None)
+    arguments = parser.parse_args(argv)
+
+    record_path = arguments.record
+    if record_path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("transfer_post: SIGNOFF_DIR is not set and no --record given", file=sys.stderr)
+            return 2
+        record_path = os.path.join(folder, "transfer.dat")
+    supply = arguments.vdd or os.environ.get("SIGNOFF_VDD")
+    if not supply:
+        print("transfer_post: no supply given (SIGNOFF_VDD or --vdd)", file=sys.stderr)
+        return 2
+    vdd = float(supply)
+
+    try:
+        record = read_record(record_path)
+        settle = prelude_cm(record, arguments.period, arguments.prelude)
+        rows = levels(record, arguments.period, arguments.prelude, arguments.levels, vdd)
+        for cycle, error in enumerate(settle):
+            print(f"prelude {cycle:3d} {error * 1e3:9.3f}")
+        for row in rows:
+            print(f"level {row['vin'] * 1e3:9.3f} {row['d']:+d} {row['vres'] * 1e3:9.3f}")
+        if abs(settle[-1]) > CM_LIMIT:
+            raise RecordError(f"output common mode {settle[-1] * 1e3:.2f} mV from vcm "
+                              "at the end of the prelude")
+        gain = gain_error_pct(rows)
+        error = input_error_mv(rows)
+        power = power_mw(record, arguments.prelude * arguments.period,
+                         (arguments.prelude + arguments.levels) * arguments.period, vdd)
+    except RecordError as error:
+        print(f"transfer_post: {error}", file=sys.stderr)
+        return 1
+
+    print(f"cm_error_mv = {abs(settle[-1]) * 1e3:.3f}")
+    print(f"gain_error_pct = {gain:.4f}")
+    print(f"input_error_mv = {error:.3f}")
+    print(f"power_mw = {power:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

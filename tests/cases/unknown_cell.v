@@ -1,0 +1,8 @@
+module unknown_cell(a, y);
+  input a;
+  output y;
+  sky130_fd_sc_hd__nand7_9 u1 (
+    .A(a),
+    .Y(y)
+  );
+endmodule

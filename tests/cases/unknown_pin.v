@@ -1,0 +1,8 @@
+module unknown_pin(a, y);
+  input a;
+  output y;
+  sky130_fd_sc_hd__inv_1 u1 (
+    .A(a),
+    .Z(y)
+  );
+endmodule

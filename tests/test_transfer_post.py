@@ -1,0 +1,189 @@
+# ==============================================================================
+# test_transfer_post.py       Known-answer tests of the transfer measurement
+# ==============================================================================
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import transfer_post as post  # noqa: E402
+
+PERIOD = 50e-9
+PRELUDE = 4
+VDD = 1.65
+VCM = 0.675
+VREF = 0.5
+LEVELS = [-0.45, -0.35, -0.25, -0.15, 0.0, -0.08, 0.08, 0.11, 0.15, 0.3, 0.4, 0.47]
+
+
+def decide(vin):
+    return 1 if vin > 0.125 else (-1 if vin < -0.125 else 0)
+
+
+def write_record(path, gains=(2.0, 2.0, 2.0), offset=0.0, cm_error=0.0,
+                 swap_code=False, header=None, current=1e-3):
+    """Piecewise-constant record: each level held for one period after the prelude."""
+    step = 0.5e-9
+    total = (PRELUDE + len(LEVELS) + 1) * PERIOD
+    time = np.arange(0.0, total + step, step)
+    vin = np.zeros_like(time)
+    vres = np.zeros_like(time)
+    code1 = np.zeros_like(time)
+    code0 = np.zeros_like(time)
+    for index, level in enumerate(LEVELS):
+        start = (PRELUDE + index) * PERIOD
+        d = decide(level)
+        inside = (time >= start) & (time < start + PERIOD)
+        vin[inside] = level
+        vres[inside] = gains[d + 1] * level - d * VREF + offset
+        code = d + 1
+        if swap_code:
+            code = 2 - code
+        registered = (time >= start + 48e-9) & (time < start + PERIOD + 48e-9)
+        code1[registered] = VDD * (code >> 1)
+        code0[registered] = VDD * (code & 1)
+    columns = {
+        "time": time, "vin": vin, "vres": vres, "vocm": VCM + cm_error + 0 * time,
+        "vcm": VCM + 0 * time, "vref": VREF + 0 * time, "code1": code1, "code0": code0,
+        "ivdd": -current + 0 * time,
+    }
+    names = header or list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in columns]), fmt="%.9e")
+    return path
+
+
+def run(path, capsys):
+    status = post.main(["--record", str(path), "--prelude", str(PRELUDE),
+                        "--levels", str(len(LEVELS)), "--vdd", str(VDD)])
+    out = capsys.readouterr().out
+    figures = {}
+    for line in out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return status, figures
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+def test_ideal_stage_has_no_error(tmp_path, capsys):
+    status, figures = run(write_record(tmp_path / "r.dat"), capsys)
+    assert status == 0
+    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["input_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_gain_error_of_half_a_percent(tmp_path, capsys):
+    gains = (2.0, 2.0 * 0.995, 2.0)
+    status, figures = run(write_record(tmp_path / "r.dat", gains=gains), capsys)
+    assert status == 0
+    assert figures["gain_error_pct"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_gain_of_one_is_fifty_percent_off(tmp_path, capsys):
+    status, figures = run(write_record(tmp_path / "r.dat", gains=(1.0, 1.0, 1.0)), capsys)
+    assert figures["gain_error_pct"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_offset_gives_half_its_value_at_the_input(tmp_path, capsys):
+    status, figures = run(write_record(tmp_path / "r.dat", offset=0.004), capsys)
+    assert status == 0
+    assert figures["input_error_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_swapped_code_is_a_large_input_error(tmp_path, capsys):
+    status, figures = run(write_record(tmp_path / "r.dat", swap_code=True), capsys)
+    assert status == 0
+    assert figures["input_error_mv"] > 200
+
+
+def test_power_of_one_milliamp(tmp_path, capsys):
+    status, figures = run(write_record(tmp_path / "r.dat", current=1e-3), capsys)
+    assert figures["power_mw"] == pytest.approx(1.65, rel=1e-6)
+
+
+def test_power_sign_follows_the_source_convention(tmp_path, capsys):
+    status, figures = run(write_record(tmp_path / "r.dat", current=-2e-3), capsys)
+    assert figures["power_mw"] == pytest.approx(-3.3, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Worst region, in both orders
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("gains", [(2.0 * 0.99, 2.0 * 0.998, 2.0),
+                                   (2.0, 2.0 * 0.998, 2.0 * 0.99)])
+def test_worst_region_wins_in_either_order(tmp_path, capsys, gains):
+    status, figures = run(write_record(tmp_path / "r.dat", gains=gains), capsys)
+    assert figures["gain_error_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_input_error_takes_worst_level_in_either_order():
+    rows = [{"vin": 0.1, "vres": 0.2 + 0.006, "vref": 0.5, "d": 0},
+            {"vin": 0.0, "vres": 0.002, "vref": 0.5, "d": 0}]
+    assert post.input_error_mv(rows) == pytest.approx(3.0)
+    assert post.input_error_mv(rows[::-1]) == pytest.approx(3.0)
+
+
+def test_residue_is_clipped_to_the_reference():
+    rows = [{"vin": 0.3, "vres": 0.9, "vref": 0.5, "d": 0}]
+    assert post.input_error_mv(rows) == pytest.approx(50.0)
+
+
+# ------------------------------------------------------------------------------
+# Bad records
+# ------------------------------------------------------------------------------
+
+def test_unsettled_common_mode_fails(tmp_path, capsys):
+    status, figures = run(write_record(tmp_path / "r.dat", cm_error=0.006), capsys)
+    assert status == 1
+    assert "gain_error_pct" not in figures
+
+
+def test_missing_record_fails(tmp_path, capsys):
+    status, figures = run(tmp_path / "none.dat", capsys)
+    assert status == 1
+    assert figures == {}
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    path = write_record(tmp_path / "r.dat",
+                        header=["time", "vin", "vres", "vocm", "vcm", "vref", "code1", "codeX",
+                                "ivdd"])
+    status, figures = run(path, capsys)
+    assert status == 1
+
+
+def test_garbled_line_fails(tmp_path, capsys):
+    path = write_record(tmp_path / "r.dat")
+    with open(path, "a") as handle:
+        handle.write("1.0 nonsense\n")
+    status, figures = run(path, capsys)
+    assert status == 1
+
+
+def test_short_record_fails(tmp_path, capsys):
+    path = write_record(tmp_path / "r.dat")
+    lines = open(path).read().splitlines()
+    open(path, "w").write("\n".join(lines[:100]) + "\n")
+    status, figures = run(path, capsys)
+    assert status == 1
+
+
+def test_mid_level_code_fails():
+    with pytest.raises(post.RecordError):
+        post.code_of(0.8, 0.0, 1.65)
+
+
+def test_missing_region_fails():
+    rows = [{"vin": v, "vres": 2 * v, "vref": 0.5, "d": 0} for v in (-0.1, 0.0, 0.1)]
+    with pytest.raises(post.RecordError):
+        post.gain_error_pct(rows)

@@ -1,0 +1,83 @@
+<!-- ========================================================================== -->
+<!-- README.md                  1.5-bit front MDAC stage on SKY130              -->
+<!-- ========================================================================== -->
+
+# 1.5-bit Front MDAC Stage
+
+This IP is the front 1.5-bit stage of a pipelined supply-droop monitor ADC on
+SKY130. It samples a 1 Vpp differential input at 20 MS/s, resolves it with a
+current-mode sub-ADC into D = -1, 0 or +1, and amplifies the residue
+Vres = 2 Vin - D Vref (Vref = 0.5 V) for the next stage. It runs from a core
+rail of 1.35 V to 1.95 V between -40 C and 105 C, and holds a residue gain of
+two within 1% without trim.
+
+The opamp is biased by feedback current biasing, ported from *A 1-V 10b
+40MS/s Pipelined ADC with Low-Voltage Circuit Techniques in 0.18 um CMOS*
+(Sin, U and Martins), Section II. A replica of one opamp half sets the PMOS
+adder current so that the input pair and the current-mirror diodes track
+over process without cascodes in the bias. The sub-ADC follows Section III of
+the same paper, with its two comparators sharing one input mirror, but with
+grounded-source input and threshold devices instead of tailed pairs.
+
+## 1. Block diagram
+
+```
+ vinp/vinn ──┬──────────────► sampler (bottom plate, split Cs, Cf) ──x──► opamp ──► voutp/voutn ─► next stage
+             │                    ▲ sel     ▲ ph1/ph2                ▲cmc  ▲
+             └─► comparators ─q,qb─► stage_logic ─┘                  cmfb ─┘
+ vrefp/vrefn ─┬── ladder taps              │
+              └── sampler DAC              └─► code[1:0]
+ vdd ─► bias (gm-holding core, opamp-half replica loop, start-up) ─► nb_*/pb_* to every block
+```
+
+The blocks are listed in the following table.
+
+| block       | source                    | content |
+|-------------|---------------------------|---------|
+| bias        | xschem/bias.sch           | constant-gm core on a high_po resistor, replica half and feedback loop, start-up |
+| opamp       | xschem/opamp.sch          | current-mirror OTA, NMOS pair with cascoded tail, B = 2, low-voltage cascoded outputs |
+| cmfb        | xschem/cmfb.sch           | switched-capacitor CMFB on part of the PMOS output sources |
+| comparators | xschem/comparators.sch    | two current-mode comparators on one mirror, high_po threshold ladder |
+| sampler     | xschem/sampler.sch        | MIM capacitors, bootstrapped input and flip switches, DAC and reset switches |
+| stage_logic | rtl/stage_logic.sv        | DAC selects from the held decision, registered code |
+| stage       | spice/stage.spice         | the stage above the leaf cells |
+| nextstage   | spice/nextstage.spice     | output load: one more sampler and comparator pair, clocked in antiphase |
+
+## 2. Results
+
+The table gives each row of the specification as last measured on the
+schematic. A figure names its corner and the run that made it.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts of the specification that are not built yet,
+are listed in signoff/pending with their reasons.
+
+## 3. Use
+
+The tools are the ones installed on the chip machine: ngspice, xschem, yosys
+with read_slang, Icarus Verilog, the sky130A PDK under `$PDK_ROOT` and the
+project's sign-off command `signoff`. Python 3 needs numpy, scipy, matplotlib
+and pytest (requirements.txt).
+
+Run the transfer bench at the typical corner, which prints the stage's
+figures (gain error, input error, power):
+
+    make transfer
+
+Build everything and run the tests (CI runs this, then `signoff run` on every
+configuration in signoff/):
+
+    make test
+
+`signoff` is a tool the project needs and does not contain. Only a run whose
+last line reads SIGNOFF PASS is signed off. While rows stand in
+signoff/pending the verdict is SIGNOFF OPEN.
+
+## 4. Documents
+
+| document                 | content |
+|--------------------------|---------|
+| doc/design_review.rst    | review findings, their fixes and the run that covers each |
+| doc/design_failures.rst  | design failures met, with cause and fix |
+| doc/plots/transfer_tt.png | residue against input at tt, schematic, transfer bench |
