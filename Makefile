@@ -57,7 +57,7 @@ signoff: all
 
 plots: doc/plots/transfer_tt.png
 
-doc/plots/transfer_tt.png: build/signoff/stage.sim.transfer/spec/transfer/tt/run.log scripts/plot_transfer.py
+doc/plots/transfer_tt.png: build/signoff/stage.sim.transfer/spec/transfer/tt/post.log scripts/plot_transfer.py
 	$(PYTHON) scripts/plot_transfer.py $< $@
 
 clean:

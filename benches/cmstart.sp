@@ -16,7 +16,7 @@ set num_threads=1
 
 * Every node starts at 0 V with the rail, so each CMFB capacitor starts empty.
 save vdiff voutp voutn vcm vrefp vrefn code1 code0 vdd#branch
-tran 0.25n 4u 0 0.1n uic
+tran 0.25n 3.2u uic
 linearize vdiff voutp voutn vcm vrefp vrefn code1 code0 vdd#branch
 let vin = v(vdiff)
 let vres = v(voutp) - v(voutn)

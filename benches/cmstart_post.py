@@ -6,10 +6,9 @@
 within 5 mV of vcm at the end of every amplification phase."""
 
 import argparse
-import os
 import sys
 
-from transfer_post import CM_LIMIT, RecordError, prelude_cm, read_record
+from transfer_post import CM_LIMIT, RecordError, prelude_cm, read_record, run_file
 
 
 def settle_periods(errors, first, limit=CM_LIMIT):
@@ -33,16 +32,8 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, required=True)
     arguments = parser.parse_args(argv)
 
-    record_path = arguments.record
-    if record_path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("cmstart_post: SIGNOFF_DIR is not set and no --record given", file=sys.stderr)
-            return 2
-        record_path = os.path.join(folder, "cmstart.dat")
-
     try:
-        record = read_record(record_path)
+        record = read_record(run_file(arguments.record, "cmstart.dat"))
         errors = prelude_cm(record, arguments.period, arguments.periods)
         first = int(round(arguments.rail_up / arguments.period))
         for cycle, error in enumerate(errors):

@@ -5,7 +5,7 @@
 * outputs sit at zero difference and at vcm, and moves the bootstrap ties
 * until each held gate sits at its output plus vdd. The
 * deck sets loop_break beforehand: 1 where it drives the gates, 2 where it
-* drives cmc, 0 where both loops are closed.
+* drives cmc, 3 where it drives both at DC alone.
 
 .control
 op
@@ -31,10 +31,11 @@ let diff = 0
 let level = 0
 let gate_p = 0
 let gate_n = 0
-let boot_p = supply + target
-let boot_n = supply + target
-let load_p = supply + target
-let load_n = supply + target
+let tie_level = vector(4) * 0 + supply + target
+let tie_last = tie_level - 0.1
+let gate_last = tie_level * 0
+let tie_step = tie_level * 0
+let tie_value = 0
 let outer = 0
 let inner = 0
 
@@ -44,7 +45,7 @@ let inner = 0
 while outer < 18
   let level = (cmc_low + cmc_high) / 2
   alter vtcmc dc = $&level
-  if $loop_break = 2
+  if $loop_break = 2 | $loop_break = 3
     alter vcmcdrive dc = $&level
   end
   let diff_low = diff - diff_window
@@ -56,7 +57,7 @@ while outer < 18
     let gate_n = centre + diff / 2
     alter vtxp dc = $&gate_p
     alter vtxn dc = $&gate_n
-    if $loop_break = 1
+    if $loop_break = 1 | $loop_break = 3
       alter vgatep dc = $&gate_p
       alter vgaten dc = $&gate_n
     end
@@ -77,16 +78,29 @@ while outer < 18
     let cmc_high = level
   end
 
-  * Bootstrap ties move until each held gate sits at its source plus vdd,
-  * which makes up for the leakage that the 1 GOhm tie alone would lose.
-  let boot_p = boot_p + v(voutp) + supply - v(xsamp.gflip_p)
-  let boot_n = boot_n + v(voutn) + supply - v(xsamp.gflip_n)
-  let load_p = load_p + v(voutp) + supply - v(xload.xsamp.gin_p)
-  let load_n = load_n + v(voutn) + supply - v(xload.xsamp.gin_n)
-  alter vtflp dc = $&boot_p
-  alter vtfln dc = $&boot_n
-  alter vtldp dc = $&load_p
-  alter vtldn dc = $&load_n
+  * Bootstrap ties move until each held gate sits at its source plus vdd. A
+  * secant step on each tie makes up for leakage that a 1 GOhm tie at the bare
+  * target would lose, with the slope kept between 0.02 and 1 and the step
+  * within 5 V.
+  compose gate_now values v(xsamp.gflip_p) v(xsamp.gflip_n) v(xload.xsamp.gin_p) v(xload.xsamp.gin_n)
+  compose gate_aim values v(voutp) v(voutn) v(voutp) v(voutn)
+  let gate_aim = gate_aim + supply
+  let tie_slope = (gate_now - gate_last) / (tie_level - tie_last + 1e-9)
+  let tie_slope = tie_slope * (tie_slope gt 0.02) + 0.02 * (tie_slope le 0.02)
+  let tie_slope = tie_slope * (tie_slope lt 1) + (tie_slope ge 1)
+  let tie_step = (gate_aim - gate_now) / tie_slope
+  let tie_step = tie_step * (abs(tie_step) le 5) + 5 * (tie_step gt 5) - 5 * (tie_step lt -5)
+  let tie_last = tie_level
+  let gate_last = gate_now
+  let tie_level = tie_level + tie_step
+  let tie_value = tie_level[0]
+  alter vtflp dc = $&tie_value
+  let tie_value = tie_level[1]
+  alter vtfln dc = $&tie_value
+  let tie_value = tie_level[2]
+  alter vtldp dc = $&tie_value
+  let tie_value = tie_level[3]
+  alter vtldn dc = $&tie_value
   let outer = outer + 1
 end
 
@@ -96,7 +110,9 @@ let out_diff_mv = (v(voutp) - v(voutn)) * 1e3
 let out_cm_mv = ((v(voutp) + v(voutn)) / 2 - target) * 1e3
 let flip_gate_p = v(xsamp.gflip_p) / (v(voutp) + supply) - 1
 let flip_gate_n = v(xsamp.gflip_n) / (v(voutn) + supply) - 1
-print out_diff_mv out_cm_mv flip_gate_p flip_gate_n
+* Volts across the 1 GOhm flip tie, read as nA of made-up leakage
+let flip_tie_na = tie_level[0] - v(xsamp.gflip_p)
+print out_diff_mv out_cm_mv flip_gate_p flip_gate_n flip_tie_na
 set centred = 0
 if abs(flip_gate_p) < 0.1 & abs(flip_gate_n) < 0.1 & abs(out_diff_mv) < 5 & abs(out_cm_mv) < 5
   set centred = 1

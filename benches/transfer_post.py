@@ -12,7 +12,6 @@ source, negative while it delivers power).
 """
 
 import argparse
-import math
 import os
 import sys
 
@@ -59,6 +58,16 @@ def read_record(path):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise RecordError(f"{path}: time does not increase")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def run_file(given, name):
+    """The file that the run wrote in SIGNOFF_DIR, or the one given."""
+    if given:
+        return given
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RecordError("SIGNOFF_DIR is not set and no file was given")
+    return os.path.join(folder, name)
 
 
 def value_at(record, name, time):
@@ -163,13 +172,6 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None)
     arguments = parser.parse_args(argv)
 
-    record_path = arguments.record
-    if record_path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("transfer_post: SIGNOFF_DIR is not set and no --record given", file=sys.stderr)
-            return 2
-        record_path = os.path.join(folder, "transfer.dat")
     supply = arguments.vdd or os.environ.get("SIGNOFF_VDD")
     if not supply:
         print("transfer_post: no supply given (SIGNOFF_VDD or --vdd)", file=sys.stderr)
@@ -177,7 +179,7 @@ def main(argv=None):
     vdd = float(supply)
 
     try:
-        record = read_record(record_path)
+        record = read_record(run_file(arguments.record, "transfer.dat"))
         settle = prelude_cm(record, arguments.period, arguments.prelude)
         rows = levels(record, arguments.period, arguments.prelude, arguments.levels, vdd)
         for cycle, error in enumerate(settle):

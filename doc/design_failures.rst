@@ -55,3 +55,27 @@ the cmc level together. Early coarse steps clipped one output, so the
 common-mode decision was wrong and the search excluded the true cmc level for
 good (output common mode 470 mV off at fast). The search now settles the X
 difference for every trial cmc level before it judges the common mode.
+
+1.6 Output common mode settled off vcm
+--------------------------------------
+
+The transfer prelude settled 7.7 mV above vcm at tt and about 27 mV above at
+fast. The switched-capacitor CMFB settles with cmc minus the output common mode
+equal to pb_out minus vcm, while the opamp holds cmc at its own balance level,
+so any offset between that level and pb_out appears one for one at the output.
+pb_out came from a PMOS diode fed by a scaled mirror current, which tracked the
+output sink current only at tt. pb_out is now made by a one-finger replica of
+the opamp half and its output branch, whose PMOS source is the diode, so it is
+the gate level at which the output sources carry exactly the sink current. The
+replica source is 1.8% wider than one output finger to centre the slow and fast
+corners, and the CMFB sense and refresh capacitors became 50 fF and 100 fF for
+faster settling.
+
+1.7 Flip gate not held in the fast loop bench
+---------------------------------------------
+
+At fast the static phase-2 circuit left the flip-switch gate 15% below its
+output plus vdd, so the loop bench refused to measure. The bootstrap's devices
+leak about 14 nA at 105 C, which a 1 GOhm tie at the bare target level cannot
+supply. The bench now moves each bootstrap tie by a secant step until the held
+gate sits at its output plus vdd, and prints the voltage across the flip tie.

@@ -69,7 +69,9 @@ covers it.
      - Each charge-held node is tied through 1 GOhm or more to a level that the
        same deck finds first, the deck fails unless the flip gate is within 10%
        of output plus vdd, and the break keeps the gate load on X.
-     - loop, cmloop and noise benches, planted fault on the flip switch
+     - loop, cmloop and noise benches (flip gate check); the planted fault
+       that leaves the flip switch off is not built yet and is listed in
+       signoff/pending
    * - DR-6
      - Measurements that pass a dead circuit: a stuck bias settles at once, a
        search that never trips returns its interval end, a transfer run that
@@ -121,5 +123,7 @@ covers it.
        not notice.
      - major
      - The input is stepped with alter on its sources, which keeps the drawn
-       devices, and the repeat search runs over a different interval.
-     - threshold bench (repeat figures)
+       devices, and the repeat search runs over a different interval. A run
+       under signoff was also seen to keep its mismatch across alterparam and
+       reset (the same device current before and after, in three samples).
+     - threshold bench, rows threshold_repeat_high and threshold_repeat_low

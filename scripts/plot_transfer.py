@@ -49,7 +49,7 @@ def main(log_path, png_path, title="tt"):
     common.axhspan(-5, 5, color="tab:green", alpha=0.15)
     common.set_xlabel("prelude period")
     common.set_ylabel("output CM - vcm (mV)")
-    common.set_title("Common mode before the staircase")
+    common.set_title("Prelude common mode")
     common.grid(alpha=0.3)
 
     figure.tight_layout()
@@ -58,5 +58,5 @@ def main(log_path, png_path, title="tt"):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_transfer.py RUN_LOG PNG")
+        raise SystemExit("usage: plot_transfer.py POST_LOG PNG")
     main(sys.argv[1], sys.argv[2])

@@ -187,3 +187,17 @@ def test_missing_region_fails():
     rows = [{"vin": v, "vres": 2 * v, "vref": 0.5, "d": 0} for v in (-0.1, 0.0, 0.1)]
     with pytest.raises(post.RecordError):
         post.gain_error_pct(rows)
+
+
+def test_without_run_folder_or_record_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    status = post.main(["--prelude", "4", "--levels", "12", "--vdd", "1.65"])
+    assert status == 1
+
+
+def test_record_is_found_in_the_run_folder(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "transfer.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = post.main(["--prelude", str(PRELUDE), "--levels", str(len(LEVELS)),
+                        "--vdd", str(VDD)])
+    assert status == 0

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {sense, 100 fF} 260 240 0 0 0.2 0.2 {}
-T {sense, 100 fF} 680 240 0 0 0.2 0.2 {}
-T {refresh, 50 fF} 1100 240 0 0 0.2 0.2 {}
-T {refresh, 50 fF} 1520 240 0 0 0.2 0.2 {}
+T {sense, 50 fF, with CRP keeps 150 fF on each output} 260 240 0 0 0.2 0.2 {}
+T {sense, 50 fF} 680 240 0 0 0.2 0.2 {}
+T {refresh, 100 fF, twice the sense cap for a fast prelude} 1100 240 0 0 0.2 0.2 {}
+T {refresh, 100 fF} 1520 240 0 0 0.2 0.2 {}
 T {refresh to vcm} 1940 240 0 0 0.2 0.2 {}
 T {lvt pair, no overdrive at slow} 2360 240 0 0 0.2 0.2 {}
 T {refresh to pb_out} 260 540 0 0 0.2 0.2 {}
@@ -27,7 +27,7 @@ T {lvt pair, no overdrive at slow} 680 1140 0 0 0.2 0.2 {}
 T {============================================================
 cmfb.sch   Switched-capacitor common-mode feedback
 ============================================================} -300 -260 0 0 0.4 0.4 {}
-T {cmc settles at pb_out + (output common mode - vcm).} -300 -100 0 0 0.3 0.3 {}
+T {cmc settles at pb_out + (output common mode - vcm).} -300 -140 0 0 0.3 0.3 {}
 C {iopin.sym} -300 100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 140 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 180 0 0 {name=p3 lab=outp}
@@ -39,16 +39,16 @@ C {ipin.sym} -300 380 0 0 {name=p8 lab=ph1}
 C {ipin.sym} -300 420 0 0 {name=p9 lab=ph2}
 C {ipin.sym} -300 460 0 0 {name=p10 lab=ph1b}
 C {ipin.sym} -300 500 0 0 {name=p11 lab=ph2b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CSP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CSP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 1 {name=l12 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 200 230 0 1 {name=l13 sig_type=std_logic lab=cmc}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 200 0 0 {name=CSN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 200 0 0 {name=CSN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l15 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 620 230 0 1 {name=l16 sig_type=std_logic lab=cmc}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 200 0 0 {name=CRP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 200 0 0 {name=CRP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 170 0 1 {name=l18 sig_type=std_logic lab=rpt}
 C {lab_pin.sym} 1040 230 0 1 {name=l19 sig_type=std_logic lab=rpb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 200 0 0 {name=CRN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 200 0 0 {name=CRN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 170 0 1 {name=l21 sig_type=std_logic lab=rnt}
 C {lab_pin.sym} 1460 230 0 1 {name=l22 sig_type=std_logic lab=rnb}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 200 0 0 {name=MN1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

@@ -45,10 +45,36 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The table gives each row of the specification as last measured on the
-schematic. A figure names its corner and the run that made it.
+The table gives each row of the specification at its corners.
 
-RESULTS_TABLE
+All figures below come from the schematic netlists (no layout is extracted
+yet), in one `signoff run signoff/stage.toml` of 2026-12-20 on 8 cores. The
+threshold rows give mean minus and mean plus 3 sigma over 30 fixed-seed
+mismatch samples.
+
+| row               | limit            | tt            | slow          | fast          |
+|-------------------|------------------|---------------|---------------|---------------|
+| gain_error        | <= 1.0 %         | 0.247 %       | 0.608 %       | 0.226 %       |
+| function_typical  | <= 5 mV          | 0.61 mV       |               |               |
+| function_corners  | <= 5 mV          | 0.61 mV       | 1.34 mV       | 0.57 mV       |
+| loop_ugf          | >= 45 MHz        | 133.5 MHz     | 101.8 MHz     | 174.3 MHz     |
+| phase_margin      | >= 55 deg        | 74.9 deg      | 78.1 deg      | 71.4 deg      |
+| threshold_high    | within +/-80 mV  | -30.3 / +28.6 | -26.4 / +23.6 | -37.1 / +36.3 |
+| threshold_low     | within +/-80 mV  | -24.0 / +26.2 | -24.1 / +27.1 | -26.5 / +28.1 |
+| bias_startup      | <= 2 us          | 0.15 us       | 0 us          | 0.27 us       |
+| power             | <= 4 mW          | 1.85 mW       |               |               |
+| cm_phase_margin   | >= 45 deg        | 92.2 deg      | 69.7 deg      | 91.1 deg      |
+| bias_phase_margin | >= 45 deg        | 94.0 deg      | 96.8 deg      | 94.1 deg      |
+| cm_startup        | <= 40 periods    | 11            | 30            | 2             |
+| noise (stretch)   | <= 200 uVrms     | 236 uVrms     | 194 uVrms     | 292 uVrms     |
+| model_agreement   | <= 0.3 pp        | not built     | not built     | not built     |
+
+cm_startup is a row of the project: the output common mode must come within
+5 mV of vcm from empty CMFB capacitors after a 1 us rail ramp. The noise figure
+is an estimate, because ngspice has no periodic noise analysis: the .noise
+output of the static amplification circuit from 100 kHz to 10 GHz, referred to
+the input by the gain of two, summed in power with the sampled kT/C of 1 pF a
+side. The whole sign-off run took 13 minutes of wall time and 65 CPU-minutes.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed in signoff/pending with their reasons.
