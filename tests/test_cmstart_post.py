@@ -9,7 +9,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.dirname(__file__))
 import cmstart_post as post  # noqa: E402
+from printed import figures  # noqa: E402
 
 PERIOD = 50e-9
 
@@ -31,13 +33,7 @@ def write_record(path, errors, header=None):
 
 def run(path, periods, capsys):
     status = post.main(["--record", str(path), "--periods", str(periods), "--rail-up", "100e-9"])
-    out = capsys.readouterr().out
-    found = {}
-    for line in out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return status, found
+    return status, figures(capsys.readouterr().out)
 
 
 def test_settles_after_known_count(tmp_path, capsys):

@@ -8,16 +8,9 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.dirname(__file__))
 import noise_post as post  # noqa: E402
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
+from printed import figures  # noqa: E402
 
 
 def test_ktc_of_one_picofarad_at_105c():

@@ -9,7 +9,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.dirname(__file__))
 import transfer_post as post  # noqa: E402
+from printed import figures  # noqa: E402
 
 PERIOD = 50e-9
 PRELUDE = 4
@@ -60,13 +62,7 @@ def write_record(path, gains=(2.0, 2.0, 2.0), offset=0.0, cm_error=0.0,
 def run(path, capsys):
     status = post.main(["--record", str(path), "--prelude", str(PRELUDE),
                         "--levels", str(len(LEVELS)), "--vdd", str(VDD)])
-    out = capsys.readouterr().out
-    figures = {}
-    for line in out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return status, figures
+    return status, figures(capsys.readouterr().out)
 
 
 # ------------------------------------------------------------------------------

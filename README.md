@@ -43,6 +43,21 @@ The blocks are listed in the following table.
 | stage       | spice/stage.spice         | the stage above the leaf cells |
 | nextstage   | spice/nextstage.spice     | output load: one more sampler and comparator pair, clocked in antiphase |
 
+The stage subcircuit (spice/stage.spice) has the following ports.
+
+| port         | direction | function |
+|--------------|-----------|----------|
+| vdd, vss     | supply    | core rail, 1.35 V to 1.95 V |
+| vinp, vinn   | in        | differential input, common mode vcm |
+| vrefp, vrefn | in        | references, vcm + 0.25 V and vcm - 0.25 V |
+| vcm          | in        | common-mode level, 0.675 V |
+| vcmx         | in        | opamp input common mode, 1.00 V |
+| ph1, ph2     | in        | non-overlapping phases, 20 MHz (sample, amplify) |
+| rst_n        | in        | asynchronous reset of the code register, active low |
+| voutp, voutn | out       | residue, valid at the end of ph2 |
+| code1, code0 | out       | D + 1, registered at ph2 fall |
+| nb_comp      | out       | comparator bias line for the next stage |
+
 ## 2. Results
 
 The table gives each row of the specification at its corners.
@@ -74,7 +89,8 @@ cm_startup is a row of the project: the output common mode must come within
 is an estimate, because ngspice has no periodic noise analysis: the .noise
 output of the static amplification circuit from 100 kHz to 10 GHz, referred to
 the input by the gain of two, summed in power with the sampled kT/C of 1 pF a
-side. The whole sign-off run took 13 minutes of wall time and 65 CPU-minutes.
+side. The whole sign-off run took 13 minutes of wall time and 65 CPU-minutes,
+and .ci/run on a clean clone took 14 minutes.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed in signoff/pending with their reasons.
