@@ -110,7 +110,7 @@ let out_diff_mv = (v(voutp) - v(voutn)) * 1e3
 let out_cm_mv = ((v(voutp) + v(voutn)) / 2 - target) * 1e3
 let flip_gate_p = v(xsamp.gflip_p) / (v(voutp) + supply) - 1
 let flip_gate_n = v(xsamp.gflip_n) / (v(voutn) + supply) - 1
-* Volts across the 1 GOhm flip tie, read as nA of made-up leakage
+* Volts across the 1 GOhm flip tie, read as the nA that the tie supplies
 let flip_tie_na = tie_level[0] - v(xsamp.gflip_p)
 print out_diff_mv out_cm_mv flip_gate_p flip_gate_n flip_tie_na
 set centred = 0
