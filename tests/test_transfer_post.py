@@ -70,45 +70,45 @@ def run(path, capsys):
 # ------------------------------------------------------------------------------
 
 def test_ideal_stage_has_no_error(tmp_path, capsys):
-    status, figures = run(write_record(tmp_path / "r.dat"), capsys)
+    status, found = run(write_record(tmp_path / "r.dat"), capsys)
     assert status == 0
-    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["input_error_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert found["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert found["input_error_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_gain_error_of_half_a_percent(tmp_path, capsys):
     gains = (2.0, 2.0 * 0.995, 2.0)
-    status, figures = run(write_record(tmp_path / "r.dat", gains=gains), capsys)
+    status, found = run(write_record(tmp_path / "r.dat", gains=gains), capsys)
     assert status == 0
-    assert figures["gain_error_pct"] == pytest.approx(0.5, rel=1e-3)
+    assert found["gain_error_pct"] == pytest.approx(0.5, rel=1e-3)
 
 
 def test_gain_of_one_is_fifty_percent_off(tmp_path, capsys):
-    status, figures = run(write_record(tmp_path / "r.dat", gains=(1.0, 1.0, 1.0)), capsys)
-    assert figures["gain_error_pct"] == pytest.approx(50.0, rel=1e-3)
+    status, found = run(write_record(tmp_path / "r.dat", gains=(1.0, 1.0, 1.0)), capsys)
+    assert found["gain_error_pct"] == pytest.approx(50.0, rel=1e-3)
 
 
 def test_offset_gives_half_its_value_at_the_input(tmp_path, capsys):
-    status, figures = run(write_record(tmp_path / "r.dat", offset=0.004), capsys)
+    status, found = run(write_record(tmp_path / "r.dat", offset=0.004), capsys)
     assert status == 0
-    assert figures["input_error_mv"] == pytest.approx(2.0, rel=1e-3)
-    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert found["input_error_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert found["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_swapped_code_is_a_large_input_error(tmp_path, capsys):
-    status, figures = run(write_record(tmp_path / "r.dat", swap_code=True), capsys)
+    status, found = run(write_record(tmp_path / "r.dat", swap_code=True), capsys)
     assert status == 0
-    assert figures["input_error_mv"] > 200
+    assert found["input_error_mv"] > 200
 
 
 def test_power_of_one_milliamp(tmp_path, capsys):
-    status, figures = run(write_record(tmp_path / "r.dat", current=1e-3), capsys)
-    assert figures["power_mw"] == pytest.approx(1.65, rel=1e-6)
+    status, found = run(write_record(tmp_path / "r.dat", current=1e-3), capsys)
+    assert found["power_mw"] == pytest.approx(1.65, rel=1e-6)
 
 
 def test_power_sign_follows_the_source_convention(tmp_path, capsys):
-    status, figures = run(write_record(tmp_path / "r.dat", current=-2e-3), capsys)
-    assert figures["power_mw"] == pytest.approx(-3.3, rel=1e-6)
+    status, found = run(write_record(tmp_path / "r.dat", current=-2e-3), capsys)
+    assert found["power_mw"] == pytest.approx(-3.3, rel=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -118,8 +118,8 @@ def test_power_sign_follows_the_source_convention(tmp_path, capsys):
 @pytest.mark.parametrize("gains", [(2.0 * 0.99, 2.0 * 0.998, 2.0),
                                    (2.0, 2.0 * 0.998, 2.0 * 0.99)])
 def test_worst_region_wins_in_either_order(tmp_path, capsys, gains):
-    status, figures = run(write_record(tmp_path / "r.dat", gains=gains), capsys)
-    assert figures["gain_error_pct"] == pytest.approx(1.0, rel=1e-3)
+    status, found = run(write_record(tmp_path / "r.dat", gains=gains), capsys)
+    assert found["gain_error_pct"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_input_error_takes_worst_level_in_either_order():
@@ -139,22 +139,22 @@ def test_residue_is_clipped_to_the_reference():
 # ------------------------------------------------------------------------------
 
 def test_unsettled_common_mode_fails(tmp_path, capsys):
-    status, figures = run(write_record(tmp_path / "r.dat", cm_error=0.006), capsys)
+    status, found = run(write_record(tmp_path / "r.dat", cm_error=0.006), capsys)
     assert status == 1
-    assert "gain_error_pct" not in figures
+    assert "gain_error_pct" not in found
 
 
 def test_missing_record_fails(tmp_path, capsys):
-    status, figures = run(tmp_path / "none.dat", capsys)
+    status, found = run(tmp_path / "none.dat", capsys)
     assert status == 1
-    assert figures == {}
+    assert found == {}
 
 
 def test_missing_column_fails(tmp_path, capsys):
     path = write_record(tmp_path / "r.dat",
                         header=["time", "vin", "vres", "vocm", "vcm", "vref", "code1", "codeX",
                                 "ivdd"])
-    status, figures = run(path, capsys)
+    status, found = run(path, capsys)
     assert status == 1
 
 
@@ -162,7 +162,7 @@ def test_garbled_line_fails(tmp_path, capsys):
     path = write_record(tmp_path / "r.dat")
     with open(path, "a") as handle:
         handle.write("1.0 nonsense\n")
-    status, figures = run(path, capsys)
+    status, found = run(path, capsys)
     assert status == 1
 
 
@@ -170,7 +170,7 @@ def test_short_record_fails(tmp_path, capsys):
     path = write_record(tmp_path / "r.dat")
     lines = open(path).read().splitlines()
     open(path, "w").write("\n".join(lines[:100]) + "\n")
-    status, figures = run(path, capsys)
+    status, found = run(path, capsys)
     assert status == 1
 
 
