@@ -5,14 +5,13 @@
 * Supply, bias and opamp load
 * ------------------------------------------------------------------------------
 Vdd    vdd    0     {vdd}
-Xbias  vdd 0 nb_tail pb_src nb_casc pb_casc pb_out nb_comp bias
+Xbias  vdd 0 nb_tail pb_src nb_casc pb_casc pb_out bias
 Xop    vdd 0 xp xn outp outn pb_out nb_tail pb_src nb_casc pb_casc pb_out opamp
 Vcmx   cmx    0     1.0
 Rxp    cmx    xp    50
 Rxn    cmx    xn    50
-Clp    outp   0     1.6p
-Cln    outn   0     1.6p
-Ccomp  nb_comp 0    50f
+Clp    outp   0     1.8p
+Cln    outn   0     1.8p
 
 * ------------------------------------------------------------------------------
 * Injection
@@ -37,7 +36,10 @@ let ugf = -1
 meas ac ugf when gain_db=0 cross=1
 if ugf > 0
   meas ac phase_at_ugf find gain_deg at=ugf
-  let phase_margin_deg = 180 + phase_at_ugf
+  * Phase taken from the low-frequency branch, so an unwrapped start of +360
+  * reads the same as zero and a start at 180 (positive feedback) fails.
+  let phase_start = 360 * floor((gain_deg[0] + 180) / 360)
+  let phase_margin_deg = 180 + phase_at_ugf - phase_start
   let ugf_mhz = ugf/1e6
   print phase_margin_deg
   print ugf_mhz

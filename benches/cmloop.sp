@@ -31,7 +31,10 @@ if $centred eq 1
   meas ac ugf when gain_db=0 fall=1
   meas ac phase_at_ugf find gain_deg at=ugf
   let ugf_mhz = ugf / 1e6
-  let phase_margin_deg = 180 + phase_at_ugf
+  * Phase taken from the low-frequency branch, so an unwrapped start of +360
+  * reads the same as zero and a start at 180 (positive feedback) fails.
+  let phase_start = 360 * floor((gain_deg[0] + 180) / 360)
+  let phase_margin_deg = 180 + phase_at_ugf - phase_start
   print ugf_mhz
   print phase_margin_deg
 end

@@ -31,11 +31,27 @@ rnoiseref noiseref  0         1k noisy=0
 .control
 set num_threads=1
 set loop_break = 3
+
+* The search's phase-2 edge cannot step through 1 MH and 1 F, so the loop
+* closing elements are made small for it and restored before .noise.
+alter lgatep = 1n
+alter lgaten = 1n
+alter lcmc = 1n
+alter cgatep = 1f
+alter cgaten = 1f
+alter ccmc = 1f
 .endc
 
 .include benches/phase2_search.spice
 
 .control
+alter lgatep = 1meg
+alter lgaten = 1meg
+alter lcmc = 1meg
+alter cgatep = 1
+alter cgaten = 1
+alter ccmc = 1
+
 * Flicker noise below 100 kHz is left out, because the output is reset every
 * 50 ns period.
 if $centred eq 1

@@ -28,11 +28,12 @@ rinp     vinp_src  vinp     100
 vinn     vinn_src  0        {vcmlevel}
 rinn     vinn_src  vinn     100
 
-* ph2 held high, decision D = 0 (half a on q0 high, half b on q1 low)
+* ph2 held high, decision D = 0 (half a on q0 high, half b on q1 low). The
+* transient values give the search one phase-2 edge to read the boosts from.
 vph1     ph1       0        0
-vph2     ph2       0        {vdd}
+vph2     ph2       0        dc {vdd} pwl(0 0 10n 0 10.2n {vdd})
 vph1b    ph1b      0        {vdd}
-vph2b    ph2b      0        0
+vph2b    ph2b      0        dc 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 vsel1    sel1      0        0
 vsel0    sel0      0        {vdd}
 vselb1   selb1     0        {vdd}
@@ -43,15 +44,16 @@ vselb0   selb0     0        0
 * ------------------------------------------------------------------------------
 * The dummy copy hangs its gates on X so that X keeps the amplifier's gate load
 * while the real gates are driven. Its outputs sit on vcm.
-xbias    vdd 0 nb_tail pb_src nb_casc pb_casc pb_out nb_comp bias
+xbias    vdd 0 nb_tail pb_src nb_casc pb_casc pb_out bias
 xamp     vdd 0 gate_n gate_p voutp voutn cmc nb_tail pb_src nb_casc pb_casc pb_out opamp
 xdummy   vdd 0 xn xp dummy_p dummy_n cmc_fb nb_tail pb_src nb_casc pb_casc pb_out opamp
 vdummyp  dummy_p vcm_src 0
 vdummyn  dummy_n vcm_src 0
-xcmfb    vdd 0 voutp voutn cmc_fb vcm pb_out ph1 ph2 ph1b ph2b cmfb
+xcmfb    vdd 0 voutp voutn cmc_fb vcm pb_out ph1 ph2 ph1b ph2b rpt rpb rnt rnb cmfb
+xcmfbc   voutp voutn cmc_fb rpt rpb rnt rnb cmfb_caps
 xsamp    vdd 0 vinp vinn xp xn voutp voutn vrefp vrefn vcmx vcm ph1 ph2
 + sel1 sel0 selb1 selb0 sampler
-xload    vdd 0 voutp voutn vrefp vrefn vcm vcmx ph2 ph1 nb_comp nextstage
+xload    vdd 0 voutp voutn vrefp vrefn vcm vcmx ph2 ph1 nextstage
 
 * ------------------------------------------------------------------------------
 * Ties of charge-held nodes

@@ -3,11 +3,24 @@
 * ==============================================================================
 * Bisects the cmc level, and for each level the X difference, until the
 * outputs sit at zero difference and at vcm, and moves the bootstrap ties
-* until each held gate sits at its output plus vdd. The
-* deck sets loop_break beforehand: 1 where it drives the gates, 2 where it
-* drives cmc, 3 where it drives both at DC alone.
+* until each held gate sits at its output plus the boost that its bootstrap
+* gives through one phase-2 edge. The deck sets loop_break beforehand: 1 where
+* it drives the gates, 2 where it drives cmc, 3 where it drives both at DC
+* alone.
 
 .control
+* Boost of each held gate over its switched node, 20 ns after ph2 rises
+tran 0.05n 30n
+let last = length(time) - 1
+let boost_fp = v(xsamp.gflip_p)[last] - v(voutp)[last]
+let boost_fn = v(xsamp.gflip_n)[last] - v(voutn)[last]
+let boost_lp = v(xload.xsamp.gin_p)[last] - v(voutp)[last]
+let boost_ln = v(xload.xsamp.gin_n)[last] - v(voutn)[last]
+set boost_fp_level = $&boost_fp
+set boost_fn_level = $&boost_fn
+set boost_lp_level = $&boost_lp
+set boost_ln_level = $&boost_ln
+
 op
 let first_supply = v(vdd)
 let first_target = v(vcm_src)
@@ -31,6 +44,11 @@ let diff = 0
 let level = 0
 let gate_p = 0
 let gate_n = 0
+let boost = vector(4)
+let boost[0] = $boost_fp_level
+let boost[1] = $boost_fn_level
+let boost[2] = $boost_lp_level
+let boost[3] = $boost_ln_level
 let tie_level = vector(4) * 0 + supply + target
 let tie_last = tie_level - 0.1
 let gate_last = tie_level * 0
@@ -78,13 +96,13 @@ while outer < 18
     let cmc_high = level
   end
 
-  * Bootstrap ties move until each held gate sits at its source plus vdd. A
+  * Bootstrap ties move until each held gate sits at its source plus its boost. A
   * secant step on each tie makes up for leakage that a 1 GOhm tie at the bare
   * target would lose, with the slope kept between 0.02 and 1 and the step
   * within 5 V.
   compose gate_now values v(xsamp.gflip_p) v(xsamp.gflip_n) v(xload.xsamp.gin_p) v(xload.xsamp.gin_n)
   compose gate_aim values v(voutp) v(voutn) v(voutp) v(voutn)
-  let gate_aim = gate_aim + supply
+  let gate_aim = gate_aim + boost
   let tie_slope = (gate_now - gate_last) / (tie_level - tie_last + 1e-9)
   let tie_slope = tie_slope * (tie_slope gt 0.02) + 0.02 * (tie_slope le 0.02)
   let tie_slope = tie_slope * (tie_slope lt 1) + (tie_slope ge 1)
@@ -108,13 +126,16 @@ end
 op
 let out_diff_mv = (v(voutp) - v(voutn)) * 1e3
 let out_cm_mv = ((v(voutp) + v(voutn)) / 2 - target) * 1e3
-let flip_gate_p = v(xsamp.gflip_p) / (v(voutp) + supply) - 1
-let flip_gate_n = v(xsamp.gflip_n) / (v(voutn) + supply) - 1
+let flip_gate_p = v(xsamp.gflip_p) / (v(voutp) + boost[0]) - 1
+let flip_gate_n = v(xsamp.gflip_n) / (v(voutn) + boost[1]) - 1
+let flip_boost_p = boost[0] / supply
+let flip_boost_n = boost[1] / supply
 * Volts across the 1 GOhm flip tie, read as the nA that the tie supplies
 let flip_tie_na = tie_level[0] - v(xsamp.gflip_p)
-print out_diff_mv out_cm_mv flip_gate_p flip_gate_n flip_tie_na
+print out_diff_mv out_cm_mv flip_gate_p flip_gate_n flip_boost_p flip_boost_n flip_tie_na
 set centred = 0
-if abs(flip_gate_p) < 0.1 & abs(flip_gate_n) < 0.1 & abs(out_diff_mv) < 5 & abs(out_cm_mv) < 5
+* A flip gate boosted by less than 0.6 vdd leaves Cf out of the loop.
+if abs(flip_gate_p) < 0.1 & abs(flip_gate_n) < 0.1 & flip_boost_p > 0.6 & flip_boost_n > 0.6 & abs(out_diff_mv) < 5 & abs(out_cm_mv) < 5
   set centred = 1
 else
   echo "phase2: operating point not centred or flip switch off"

@@ -53,7 +53,7 @@ rinn     vinn_src  vinn     100
 * Stage and its load
 * ------------------------------------------------------------------------------
 xdut     vdd 0 vinp vinn vrefp vrefn vcm vcmx ph1 ph2 rst_n voutp voutn
-+ code1 code0 nb_comp stage
-xload    vddl 0 voutp voutn vrefp vrefn vcm vcmx ph2 ph1 nb_comp nextstage
++ code1 code0 stage
+xload    vddl 0 voutp voutn vrefp vrefn vcm vcmx ph2 ph1 nextstage
 xcode1   code1 0 0 vdd vdd code1_out sky130_fd_sc_hd__inv_1
 xcode0   code0 0 0 vdd vdd code0_out sky130_fd_sc_hd__inv_1

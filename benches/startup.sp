@@ -5,14 +5,13 @@
 * Rail, bias and opamp load
 * ------------------------------------------------------------------------------
 Vdd    vdd    0     dc {vdd} pwl(0 0 1u {vdd})
-Xbias  vdd 0 nb_tail pb_src nb_casc pb_casc pb_out nb_comp bias
+Xbias  vdd 0 nb_tail pb_src nb_casc pb_casc pb_out bias
 Xop    vdd 0 xp xn outp outn pb_out nb_tail pb_src nb_casc pb_casc pb_out opamp
 Vcmx   cmx    0     dc 1.0 pwl(0 0 1u 1.0)
 Rxp    cmx    xp    50
 Rxn    cmx    xn    50
-Clp    outp   0     1.6p
-Cln    outn   0     1.6p
-Ccomp  nb_comp 0    50f
+Clp    outp   0     1.8p
+Cln    outn   0     1.8p
 
 * ------------------------------------------------------------------------------
 * Current sense

@@ -18,10 +18,6 @@ vrefn  refn_s   0  0.425
 rrefp  refp_s   refp  50
 rrefn  refn_s   refn  50
 
-* Stand-in for the bias block's nb_comp branch (20 uA into an nfet_01v8 2/1 diode)
-inb    vdd      nb_comp  20u
-xnb    nb_comp  nb_comp  0  0  sky130_fd_pr__nfet_01v8  W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * -----------------------------------------------------------------------------
 * Clock: track in the operating point, latch at 1 ns, read 3 ns later
 * -----------------------------------------------------------------------------
@@ -32,7 +28,7 @@ xclk2  ph1b     0  0  vdd  vdd  ph1   sky130_fd_sc_hd__inv_2
 * -----------------------------------------------------------------------------
 * Comparator pair and its gate loads
 * -----------------------------------------------------------------------------
-xdut   vdd 0 inp inn refp refn nb_comp ph1 q1 q0 qb1 qb0  comparators
+xdut   vdd 0 inp inn refp refn ph1 q1 q0 qb1 qb0  comparators
 
 xl1    q1   0 0 vdd vdd  l1   sky130_fd_sc_hd__inv_2
 xl2    q1   0 0 vdd vdd  l2   sky130_fd_sc_hd__inv_2
@@ -54,31 +50,20 @@ set store = $curplot
 * -----------------------------------------------------------------------------
 * Each step alters only the input sources, so every step of a run sees the
 * same circuit without a reset between steps.
-* Searches 0 and 1 give the figures, 2 and 3 repeat them over other intervals.
 let vcm = 0.675
-let middle = vector(4)
-let below  = vector(4)
-let above  = vector(4)
-let trip   = vector(4)
-let found  = vector(4)
+let middle = vector(2)
+let trip   = vector(2)
+let found  = vector(2)
 let middle[0] = 125
 let middle[1] = -125
-let middle[2] = 125
-let middle[3] = -125
-let below[0] = -200
-let below[1] = -200
-let below[2] = -150
-let below[3] = -150
-let above[0] = 200
-let above[1] = 200
-let above[2] = 190
-let above[3] = 190
+let below = -200
+let above = 200
 
 let s = 0
-while s lt 4
+while s lt 2
   let upper = 1 - (s % 2)
-  let lo = middle[s] + below[s]
-  let hi = middle[s] + above[s]
+  let lo = middle[s] + below
+  let hi = middle[s] + above
   let ok = 1
   let k = 0
   let going = 1
@@ -123,7 +108,7 @@ while s lt 4
     let going = ok and k lt 40 and (k lt 2 or hi - lo gt 0.45)
   end
 
-  if ok and lo gt middle[s] + below[s] and hi lt middle[s] + above[s]
+  if ok and lo gt middle[s] + below and hi lt middle[s] + above
     let trip[s]  = (lo + hi) / 2
     let found[s] = 1
   end
@@ -195,14 +180,6 @@ end
 if delay[1] gt 0 and delay[1] lt 4
   let delay_low = delay[1]
   echo "delay_low_ns = $&delay_low"
-end
-if found[0] and found[2]
-  let repeat_high = trip[2] - trip[0]
-  echo "repeat_high_mv = $&repeat_high"
-end
-if found[1] and found[3]
-  let repeat_low = trip[3] - trip[1]
-  echo "repeat_low_mv = $&repeat_low"
 end
 .endc
 

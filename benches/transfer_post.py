@@ -36,7 +36,7 @@ class RecordError(Exception):
 # Record
 # ------------------------------------------------------------------------------
 
-def read_record(path):
+def read_record(path, columns=COLUMNS):
     if not os.path.isfile(path):
         raise RecordError(f"no record at {path}")
     with open(path) as handle:
@@ -44,7 +44,7 @@ def read_record(path):
         if not header or header[0] != "time":
             raise RecordError(f"{path}: first line is not a header starting with time")
         names = [name.lower() for name in header]
-        missing = [name for name in COLUMNS if name not in names]
+        missing = [name for name in columns if name not in names]
         if missing:
             raise RecordError(f"{path}: missing columns {', '.join(missing)}")
         try:

@@ -75,7 +75,7 @@ the opamp half and its output branch, whose PMOS source is the diode, so it is
 the gate level at which the output sources carry exactly the sink current. The
 replica source is 1.8% wider than one output finger to centre the slow and fast
 corners, and the CMFB sense and refresh capacitors became 50 fF and 100 fF for
-faster settling.
+faster settling (they were changed again later, see 1.8 and 1.9).
 
 1.7 Flip gate not held in the fast loop bench
 ---------------------------------------------
@@ -85,3 +85,103 @@ output plus vdd, so the loop bench refused to measure. The bootstrap's devices
 leak about 14 nA at 105 C (the loop bench's flip_tie_na at fast), which a 1 GOhm tie at the bare target level cannot
 supply. The bench now moves each bootstrap tie by a secant step until the held
 gate sits at its output plus vdd, and prints the voltage across the flip tie.
+
+1.8 Common-mode loop held back by the M7 gates
+----------------------------------------------
+
+The cmloop bench read 13.0 MHz at tt on the first cut. Raising the sense and
+refresh capacitors to 0.2 and 0.4 pF a side gave 16.4 MHz at slow, and
+shortening M7 alone (L 0.5, half the width) gave 18.9 MHz at slow, in
+`signoff sim` runs of private copies of the project. At slow the refresh gates
+barely conduct at the loop's frequencies, so the refresh capacitors did not
+join the sense divider, and the larger capacitors loaded the outputs. Both
+changes together, with 0.1 and 0.2 pF, gave 35.5 MHz at slow with the
+differential loop still at 98 MHz there.
+
+1.9 Prelude not settled with larger refresh capacitors
+------------------------------------------------------
+
+With 0.2 and 0.4 pF and the first refresh gates (1 and 2 um), the transfer
+bench ended its prelude 57 mV from vcm at slow, because each period moved the
+common mode by only about 9%. The 0.2 and 0.4 pF pair also gave 1.16% of gain
+error at slow. The refresh gates were widened four times and the pair set to
+0.1 and 0.2 pF, which settled the prelude to 0.5 mV and gave 0.70% at slow
+(private-copy runs of the transfer bench).
+
+1.10 Output stage held off by pb_casc after the rail ramp
+---------------------------------------------------------
+
+The cmstart bench took 23 periods at slow. A saved record of the run showed
+the outputs at ground for ten periods after the rail was up, with the PMOS
+cascode source s8p at the rail: pb_casc came from a 5 uA diode that drives the
+gates of both 800 um cascodes, about 13 pF, and took about 1 us to fall to its
+level. The pb_casc generator now carries four times the current, and the
+bench read 2, 5 and 3 periods at tt, slow and fast (private-copy runs).
+
+1.11 Bootstrap bottom plate below ground
+----------------------------------------
+
+The first stress run gave 349 mV above the rail at tt. When a boost started,
+the boost switch's gate charge was dumped through MB7 into the bottom plate
+while MB1 (1 um) released it, and the plate fell 0.35 V below ground, which
+put the gate-at-rail devices MB7 and MB8 0.35 V over the rail. Releasing MB1
+through an RC alone brought this to about 0.2 V. The gate of the boost switch
+now discharges to ground through MB7S, and MB1 (8 um) holds the plate until
+the boost switch has closed.
+
+1.12 Discharge cascode over the rail at slow
+--------------------------------------------
+
+In single-cell runs of the first sampler at ss, -40 C and 1.35 V, the gate
+discharge cascode MB3C saw 440 mV over the rail when MB3 pulled its source
+down while the gate was still boosted. Grounding the bottom plate first, so
+that the gate falls with the boost capacitor by the input level, and a boost of
+about 0.84 vdd (0.17 pF) keep it within the rail.
+
+1.13 Edge overshoot in the clock chains
+---------------------------------------
+
+Inverters with 0.6 um devices driven by the fast ph1 edge pushed their outputs
+0.23 V past the rail by channel charge, and the bench's kit clock buffers
+overshoot by about 52 mV at tt. The chains now use minimum-size devices with
+small MIM loads on every node, and the clock and select inputs enter through
+RC filters.
+
+1.14 Input switches opening after ph2 in an intermediate sampler
+----------------------------------------------------------------
+
+One intermediate sampler with the slow, loaded chains still met gain_error at
+slow, but its input switches opened 3.4 ns after ph1 fell at slow, after ph2
+had risen. The control was restructured so that the bottom-plate ground and
+the boost switch are set from chain taps two stages apart; the input switches
+now open 2.2 ns after ph1 falls at slow, before the DAC switches close.
+
+1.15 Common-mode phase margin read as 428 deg
+---------------------------------------------
+
+At fast the cmloop bench printed a phase margin of 428 deg, because the
+unwrapped phase started at +360 deg. The loop benches now take the phase from
+the low-frequency branch, so a start at +360 reads as zero and a start at
+180 deg (positive feedback) still fails.
+
+1.16 Sampler stress missed at two crossings
+-------------------------------------------
+
+The first crossing run of the repaired sampler met every row but
+sampler_stress, which read 63.9 mV at sf, -40 C, 1.35 V and 109.8 mV at ff,
+-40 C, 1.95 V. At sf the boost switch MB5 (2 um) could not carry the gate down
+as fast as MB1 pulled the bottom plate, so the gate stood 1.41 V over the
+plate. At ff and 1.95 V the strong bottom-plate switch MB4 pulled the output
+towards ground through MB1 while the flip switch was still closed, which
+dragged X and the floating Cs bottom plates 0.11 V below ground under the
+DAC switch gates. MB5 became 4 um and MB4 0.42/0.5 um, and the stress bench
+then read 32.5 and 37.9 mV at those crossings and 40.3, 33.4 and 46.9 mV at
+tt, slow and fast (private-copy runs).
+
+1.17 Loop benches holding the flip gate at a full vdd boost
+-----------------------------------------------------------
+
+After the boost capacitor shrank to 0.17 pF, the static phase-2 search still
+aimed every held gate at its output plus vdd, which made the flip switch
+stronger in the loop benches than in operation. The search now takes the
+boost from one phase-2 edge of the same circuit (0.81 vdd at tt).

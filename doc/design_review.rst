@@ -69,9 +69,9 @@ covers it.
      - Each charge-held node is tied through 1 GOhm or more to a level that the
        same deck finds first, the deck fails unless the flip gate is within 10%
        of output plus vdd, and the break keeps the gate load on X.
-     - loop, cmloop and noise benches (flip gate check); the planted fault
-       that leaves the flip switch off is not built yet and is listed in
-       signoff/pending
+     - loop, cmloop and noise benches (flip gate check); planted fault
+       flip_bootstrap_on_ph1 (the flip bootstrap wired to the input phase),
+       which fails loop_ugf
    * - DR-6
      - Measurements that pass a dead circuit: a stuck bias settles at once, a
        search that never trips returns its interval end, a transfer run that
@@ -126,4 +126,119 @@ covers it.
        devices, and the repeat search runs over a different interval. A run
        under signoff was also seen to keep its mismatch across alterparam and
        reset (the same device current before and after, in three samples).
-     - threshold bench, rows threshold_repeat_high and threshold_repeat_low
+     - threshold bench; the repeat rows that first covered it could not fail
+       and were removed (DR-17)
+
+2. Second round
+===============
+
+The first cut's netlists and runs were read, and the revisions that followed
+were given to one reviewer with only the requirements and the revised plan.
+The table lists the findings of that round and of the reading of the first
+cut, with the failing case, the fix and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - The common-mode loop ran at 9 to 15 MHz against 80 to 175 MHz for the
+       differential loop, because cmc carried about 3 pF of M7 gate against
+       about 0.3 pF of sense and refresh capacitance. A larger sense and
+       refresh pair alone (0.2 and 0.4 pF a side) reached only 16.4 MHz at
+       slow in a design run, because at slow the refresh gates barely conduct
+       at the loop's frequencies and the larger load cancels the larger
+       divider.
+     - major
+     - M7A/B at L 0.5 um and half the width, a quarter of the gate load, with
+       the pb_out replica split into half a finger at L 1 and half a finger at
+       L 0.5; sense capacitors 0.1 pF and refresh capacitors 0.2 pF a side in
+       their own leaf (cmfb_caps); refresh gates four times wider.
+     - project rows cm_ugf (at least 25 MHz) and cm_startup (at most 15
+       periods) at every corner; cm_phase_margin
+   * - DR-14
+     - A Cf slip that a netlist-reading model also predicts cannot both move
+       the model's figure and fail a row.
+     - major
+     - The model bench prints its own gain error as a project row, which the
+       model fault is aimed at.
+     - not built yet: the model and its fault are listed in signoff/pending
+   * - DR-15
+     - Layouts drawn on netlists that the repairs still change lose their LVS
+       match.
+     - major
+     - Repairs, crossings and readable schematics first; the opamp, CMFB and
+       bias netlists are frozen before any layout.
+     - the order of work
+   * - DR-16
+     - Two logic rows read one bench, so a reset test run as a second bench
+       leaves logic_reset without a figure.
+     - minor
+     - One command bench named logic runs both.
+     - not built yet: listed in signoff/pending
+   * - DR-17
+     - The threshold repeat rows could not fail: the search alters only its
+       sources and stops within 0.45 mV, so two searches of one sample always
+       agreed (every corner printed the same -0.195 mV grid value).
+     - minor
+     - Both rows removed.
+     - threshold rows with their 30 samples at each corner
+   * - DR-18
+     - The comparators never used nb_comp, while the bias spent a branch on it,
+       the stage exported it and the threshold bench fed it from an ideal
+       20 uA source.
+     - minor
+     - Branch, port and stand-in removed; the comparators take their current
+       from grounded-source devices at vcm.
+     - threshold bench without the stand-in
+   * - DR-19
+     - The bootstrap rule was shown only on an uncommitted bench with an ideal
+       opamp. The whole-stage bench found 349 mV above the rail at tt, and a
+       single-cell run 440 mV at slow: the boost capacitor's bottom plate
+       fell 0.35 V below ground when the boost started, the discharge
+       cascode held the boosted gate against a grounded node, and fast clock
+       edges pushed chain nodes 0.1 to 0.23 V past the rails.
+     - major
+     - Each bootstrap is sequenced by three gates so that the bottom plate is
+       grounded before the boost switch opens and released after it closes,
+       the boost switch's gate discharges to ground, and the gate discharge
+       starts only outside the on window; boost capacitor 0.17 pF; a weak
+       bottom-plate switch (MB4) and a wider boost switch (MB5) so the gate
+       follows the falling plate; clock and select inputs through RC filters;
+       minimum-size delay stages with MIM loads.
+     - stress bench, project row sampler_stress (at most 50 mV) at every
+       corner
+   * - DR-20
+     - The leaf schematics placed each device alone, joined only by labels.
+     - minor
+     - Redrawn with wires, in signal-flow order, with titled groups and
+       mirrored halves; each netlist proven unchanged with netgen.
+     - netgen runs recorded with the work; doc/plots/*_sch.png
+   * - DR-21
+     - The reviewer modelled one half of the stage and found that the four
+       times wider CMFB refresh gates, opening 0.3 to 0.6 ns before the next
+       stage samples, would add +0.43% of gain error at tt and +1.02% at
+       ff, 105 C, 1.35 V, which the model would not predict.
+     - major (raised)
+     - No change. Their charge lands equally on both outputs, so the
+       differential residue does not see it: the whole-stage transfer bench
+       gave 0.234 / 0.246 / 0.450% at tt, fast and ff, 105 C, 1.35 V with the
+       4 / 8 um gates against 0.233 / 0.246 / 0.440% with 1 / 2 um gates.
+     - transfer bench at every corner and at the crossings (gain_error)
+   * - DR-22
+     - The loop benches held each bootstrapped gate at its output plus vdd,
+       while the repaired bootstraps boost by about 0.8 vdd, so the benches
+       measured a stronger flip switch than the real one (1.7 times less
+       resistance at slow) and an optimistic phase margin.
+     - major
+     - The static phase-2 search first runs one phase-2 edge and aims each
+       bootstrap tie at the boost that edge gives (0.81 vdd at tt); the
+       bench refuses to measure when a flip gate is boosted by less than
+       0.6 vdd.
+     - loop, cmloop and noise benches (flip_boost_p, flip_boost_n printed);
+       planted fault flip_bootstrap_on_ph1

@@ -5,9 +5,9 @@
 * swapped at the instance. Its DAC switches stay open and its own flip node
 * is held at vcm, which is all that a load needs.
 
-.subckt nextstage vdd vss inp inn vrefp vrefn vcm vcmx ph1 ph2 nb_comp
+.subckt nextstage vdd vss inp inn vrefp vrefn vcm vcmx ph1 ph2
 
-xcomp  vdd vss inp inn vrefp vrefn nb_comp ph1 q1 q0 qb1 qb0 comparators
+xcomp  vdd vss inp inn vrefp vrefn ph1 q1 q0 qb1 qb0 comparators
 xsamp  vdd vss inp inn xp xn vcm vcm vrefp vrefn vcmx vcm ph1 ph2
 + vss vss vss vss sampler
 

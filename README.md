@@ -36,9 +36,10 @@ The blocks are listed in the following table.
 |-------------|---------------------------|---------|
 | bias        | xschem/bias.sch           | constant-gm core on a high_po resistor, replica half and feedback loop, start-up |
 | opamp       | xschem/opamp.sch          | current-mirror OTA, NMOS pair with cascoded tail, B = 2, low-voltage cascoded outputs |
-| cmfb        | xschem/cmfb.sch           | switched-capacitor CMFB on part of the PMOS output sources |
+| cmfb        | xschem/cmfb.sch           | switches of the switched-capacitor CMFB on part of the PMOS output sources |
+| cmfb_caps   | xschem/cmfb_caps.sch      | CMFB sense and refresh MIM capacitors |
 | comparators | xschem/comparators.sch    | two current-mode comparators on one mirror, high_po threshold ladder |
-| sampler     | xschem/sampler.sch        | MIM capacitors, bootstrapped input and flip switches, DAC and reset switches |
+| sampler     | xschem/sampler.sch        | MIM capacitors, bootstrapped input and flip switches with their sequencing, DAC and reset switches |
 | stage_logic | rtl/stage_logic.sv        | DAC selects from the held decision, registered code |
 | stage       | spice/stage.spice         | the stage above the leaf cells |
 | nextstage   | spice/nextstage.spice     | output load: one more sampler and comparator pair, clocked in antiphase |
@@ -56,7 +57,6 @@ The stage subcircuit (spice/stage.spice) has the following ports.
 | rst_n        | in        | asynchronous reset of the code register, active low |
 | voutp, voutn | out       | residue, valid at the end of ph2 |
 | code1, code0 | out       | D + 1, registered at ph2 fall |
-| nb_comp      | out       | comparator bias line for the next stage |
 
 ## 2. Results
 
@@ -99,8 +99,8 @@ are listed in signoff/pending with their reasons.
 
 The tools are the ones installed on the chip machine: ngspice, xschem, yosys
 with read_slang, Icarus Verilog, the sky130A PDK under `$PDK_ROOT` and the
-project's sign-off command `signoff`. Python 3 needs numpy, scipy, matplotlib
-and pytest (requirements.txt).
+project's sign-off command `signoff`. Python 3 needs numpy, scipy, matplotlib,
+pillow and pytest (requirements.txt).
 
 Run the transfer bench at the typical corner, which prints the stage's
 figures (gain error, input error, power):
@@ -111,6 +111,17 @@ Build everything and run the tests (CI runs this, then `signoff run` on every
 configuration in signoff/):
 
     make test
+
+Run each block's shortest bench at the crossings of process, rail,
+temperature and passives (outside CI, about half an hour on 8 cores), which
+also writes doc/crossings_table.rst:
+
+    make crossings
+
+Render the leaf schematics to doc/plots/ (needs rsvg-convert, from Debian's
+librsvg2-bin):
+
+    make schematic-plots
 
 `signoff` is a tool the project needs and does not contain. Only a run whose
 last line reads SIGNOFF PASS is signed off. While rows stand in
