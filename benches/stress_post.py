@@ -4,7 +4,7 @@
 # ==============================================================================
 """Reads the stress bench record and prints how far the largest gate-source,
 gate-drain or drain-source voltage of any MOS device of a cell rises above the
-rail, over the whole record."""
+rail, from a start time to the end of the record."""
 
 import argparse
 import os

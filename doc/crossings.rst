@@ -68,4 +68,18 @@ writes the table of section 2.
 2. Results
 ==========
 
-RESULTS_PLACEHOLDER
+The figures below come from the schematic netlists, in one `make crossings`
+run of 2026-12-21 on 8 cores (signoff sim, each bench once, nominal devices).
+Every row was met at every crossing. The tightest figures are loop_ugf at
+ff, 105 C, 1.35 V with high passives (73.4 MHz against 45 MHz), gain_error
+at ff, 105 C, 1.35 V with low passives (0.45% against 1%) and
+sampler_stress at fs, -40 C, 1.35 V (46.0 mV against 50 mV). The threshold
+bench ran without mismatch, so its figures show only the search's 0.2 mV
+grid about a trip point that sits on the nominal threshold.
+
+An earlier run of the same benches, with the bootstrap devices MB4 at
+1/0.15 um and MB5 at 2 um, missed sampler_stress at sf, -40 C, 1.35 V
+(63.9 mV) and at ff, -40 C, 1.95 V (109.8 mV). The sampler was mended as
+design failure 1.16 records, and the run below is the one after the mend.
+
+.. include:: crossings_table.rst

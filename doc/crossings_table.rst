@@ -34,7 +34,7 @@
      - MHz
      - 156.7
      - 120.5
-     - 73.4
+     - 73.41
      - 87.59
      - 103.7
      - 115.8

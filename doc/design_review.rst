@@ -134,8 +134,11 @@ covers it.
 
 The first cut's netlists and runs were read, and the revisions that followed
 were given to one reviewer with only the requirements and the revised plan.
-The table lists the findings of that round and of the reading of the first
-cut, with the failing case, the fix and the run that covers each.
+The repairs made for those findings changed the plan again (the CMFB sizing,
+the bootstrap sequencing, the pb_casc current), so the changed plan was given
+to a further reviewer in the same way. DR-21 to DR-23 are that reviewer's
+findings, DR-23 one that it checked and found harmless. The table lists every
+finding with the failing case, the fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -237,8 +240,18 @@ cut, with the failing case, the fix and the run that covers each.
        resistance at slow) and an optimistic phase margin.
      - major
      - The static phase-2 search first runs one phase-2 edge and aims each
-       bootstrap tie at the boost that edge gives (0.81 vdd at tt); the
-       bench refuses to measure when a flip gate is boosted by less than
-       0.6 vdd.
+       bootstrap tie at the boost that edge gives (0.81, 0.89 and 0.77 vdd
+       at tt, slow and fast, against 0.84, 0.87 and 0.81 vdd in the
+       whole-stage transient); the bench refuses to measure when a flip gate
+       is boosted by less than 0.6 vdd.
      - loop, cmloop and noise benches (flip_boost_p, flip_boost_n printed);
        planted fault flip_bootstrap_on_ph1
+   * - DR-23
+     - With the sequenced bootstraps the input switches open 2.2 ns after ph1
+       falls at slow, 0.2 ns after ph2 rises, where the plan asked for
+       before ph2.
+     - minor
+     - None needed: the DAC switches close 1.3 ns later (the select path
+       goes through the logic and the RC filters), and the sample was taken
+       at the bottom plate when ph1 fell, so no input reaches a reference.
+     - transfer bench at every corner and crossing (function_corners)

@@ -60,37 +60,50 @@ The stage subcircuit (spice/stage.spice) has the following ports.
 
 ## 2. Results
 
-The table gives each row of the specification at its corners.
+The table gives each row of the specification, and the project's own rows, at
+the three sign-off corners.
 
 All figures below come from the schematic netlists (no layout is extracted
-yet), in one `signoff run signoff/stage.toml` of 2026-12-20 on 8 cores. The
-threshold rows give mean minus and mean plus 3 sigma over 30 fixed-seed
-mismatch samples.
+yet), in one `signoff run -j 4 signoff/stage.toml` of 2026-12-21 on 8 cores,
+made while the crossing run shared the machine. The threshold rows give mean
+minus and mean plus 3 sigma over 30 fixed-seed mismatch samples.
 
 | row               | limit            | tt            | slow          | fast          |
 |-------------------|------------------|---------------|---------------|---------------|
-| gain_error        | <= 1.0 %         | 0.247 %       | 0.608 %       | 0.226 %       |
-| function_typical  | <= 5 mV          | 0.61 mV       |               |               |
-| function_corners  | <= 5 mV          | 0.61 mV       | 1.34 mV       | 0.57 mV       |
-| loop_ugf          | >= 45 MHz        | 133.5 MHz     | 101.8 MHz     | 174.3 MHz     |
-| phase_margin      | >= 55 deg        | 74.9 deg      | 78.1 deg      | 71.4 deg      |
-| threshold_high    | within +/-80 mV  | -30.3 / +28.6 | -26.4 / +23.6 | -37.1 / +36.3 |
-| threshold_low     | within +/-80 mV  | -24.0 / +26.2 | -24.1 / +27.1 | -26.5 / +28.1 |
+| gain_error        | <= 1.0 %         | 0.234 %       | 0.567 %       | 0.246 %       |
+| function_typical  | <= 5 mV          | 0.55 mV       |               |               |
+| function_corners  | <= 5 mV          | 0.55 mV       | 1.32 mV       | 0.61 mV       |
+| loop_ugf          | >= 45 MHz        | 115.5 MHz     | 94.3 MHz      | 151.5 MHz     |
+| phase_margin      | >= 55 deg        | 76.0 deg      | 79.5 deg      | 72.7 deg      |
+| threshold_high    | within +/-80 mV  | -30.0 / +28.1 | -26.6 / +24.3 | -35.1 / +33.1 |
+| threshold_low     | within +/-80 mV  | -22.4 / +20.5 | -20.3 / +19.6 | -26.7 / +23.7 |
 | bias_startup      | <= 2 us          | 0.15 us       | 0 us          | 0.27 us       |
-| power             | <= 4 mW          | 1.85 mW       |               |               |
-| cm_phase_margin   | >= 45 deg        | 92.2 deg      | 69.7 deg      | 91.1 deg      |
-| bias_phase_margin | >= 45 deg        | 94.0 deg      | 96.8 deg      | 94.1 deg      |
-| cm_startup        | <= 40 periods    | 11            | 30            | 2             |
-| noise (stretch)   | <= 200 uVrms     | 236 uVrms     | 194 uVrms     | 292 uVrms     |
+| power             | <= 4 mW          | 1.89 mW       |               |               |
+| cm_phase_margin   | >= 45 deg        | 88.0 deg      | 91.0 deg      | 85.9 deg      |
+| bias_phase_margin | >= 45 deg        | 90.8 deg      | 96.5 deg      | 91.4 deg      |
+| cm_ugf            | >= 25 MHz        | 84.5 MHz      | 45.9 MHz      | 82.9 MHz      |
+| cm_startup        | <= 15 periods    | 2             | 4             | 3             |
+| sampler_stress    | <= 50 mV         | 40.3 mV       | 33.4 mV       | 46.9 mV       |
+| noise (stretch)   | <= 200 uVrms     | 220 uVrms     | 187 uVrms     | 269 uVrms     |
 | model_agreement   | <= 0.3 pp        | not built     | not built     | not built     |
 
-cm_startup is a row of the project: the output common mode must come within
-5 mV of vcm from empty CMFB capacitors after a 1 us rail ramp. The noise figure
-is an estimate, because ngspice has no periodic noise analysis: the .noise
-output of the static amplification circuit from 100 kHz to 10 GHz, referred to
-the input by the gain of two, summed in power with the sampled kT/C of 1 pF a
-side. The whole sign-off run took 13 minutes of wall time and 65 CPU-minutes,
-and .ci/run on a clean clone took 14 minutes.
+cm_ugf, cm_startup and sampler_stress are rows of the project. cm_startup is
+the number of periods after a 1 us rail ramp until the output common mode
+stays within 5 mV of vcm, starting from empty CMFB capacitors. sampler_stress
+is the largest gate-source, gate-drain or drain-source voltage of any sampler
+device above the corner rail over the full-scale staircase (from the end of
+the 16-period prelude, whose operating point leaves X without a DC path). The
+noise figure is an estimate, because ngspice has no periodic noise analysis:
+the .noise output of the static amplification circuit from 100 kHz to 10 GHz,
+referred to the input by the gain of two, summed in power with the sampled
+kT/C of 1 pF a side. Both planted faults were caught in the same run.
+
+Each block's shortest bench was also run outside CI at seven crossings of
+process, rail, temperature and passives (`make crossings`), where every row
+was met on the schematic; doc/crossings.rst gives the figures.
+
+The sign-off run took 32 minutes for the specification rows and 6 minutes for
+the faults while the crossing run shared the machine.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed in signoff/pending with their reasons.
@@ -133,4 +146,6 @@ signoff/pending the verdict is SIGNOFF OPEN.
 |--------------------------|---------|
 | doc/design_review.rst    | review findings, their fixes and the run that covers each |
 | doc/design_failures.rst  | design failures met, with cause and fix |
+| doc/crossings.rst        | block benches at the crossing corners, schematic, `make crossings` |
 | doc/plots/transfer_tt.png | residue against input at tt, schematic, transfer bench |
+| doc/plots/*_sch.png      | leaf schematics, rendered by `make schematic-plots` |
