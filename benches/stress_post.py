@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from transfer_post import RecordError, read_record, run_file
+from transfer_post import RecordError, read_record, run_file, supply_volts
 
 PAIRS = (("g", "s"), ("g", "d"), ("d", "s"))
 
@@ -83,8 +83,8 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0)
     arguments = parser.parse_args(argv)
 
-    supply = arguments.vdd or os.environ.get("SIGNOFF_VDD")
-    if not supply:
+    vdd = supply_volts(arguments.vdd)
+    if vdd is None:
         print("stress_post: no supply given (SIGNOFF_VDD or --vdd)", file=sys.stderr)
         return 2
 
@@ -92,7 +92,7 @@ def main(argv=None):
         parts = devices(arguments.netlist, arguments.cell)
         nets = sorted({net for part in parts for net in part[1:]})
         record = read_record(run_file(arguments.record, "stress.dat"), nets)
-        above, name, pair, time = worst_stress(record, parts, float(supply), arguments.start)
+        above, name, pair, time = worst_stress(record, parts, vdd, arguments.start)
     except RecordError as error:
         print(f"stress_post: {error}", file=sys.stderr)
         return 1

@@ -70,6 +70,12 @@ def run_file(given, name):
     return os.path.join(folder, name)
 
 
+def supply_volts(given):
+    """The corner's rail: the value given, or SIGNOFF_VDD; None if neither."""
+    supply = given or os.environ.get("SIGNOFF_VDD")
+    return float(supply) if supply else None
+
+
 def value_at(record, name, time):
     times = record["time"]
     if time < times[0] or time > times[-1]:
@@ -172,11 +178,10 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None)
     arguments = parser.parse_args(argv)
 
-    supply = arguments.vdd or os.environ.get("SIGNOFF_VDD")
-    if not supply:
+    vdd = supply_volts(arguments.vdd)
+    if vdd is None:
         print("transfer_post: no supply given (SIGNOFF_VDD or --vdd)", file=sys.stderr)
         return 2
-    vdd = float(supply)
 
     try:
         record = read_record(run_file(arguments.record, "transfer.dat"))
