@@ -104,8 +104,8 @@ was met on the schematic; doc/crossings.rst gives the figures.
 
 The sign-off run took 32 minutes for the specification rows and 6 minutes for
 the faults while the crossing run shared the machine. .ci/run on a clean
-clone, alone on 8 cores, took 18.5 minutes (13 minutes of specification rows,
-5 of faults) and gave the same figures.
+clone, alone on 8 cores, took 18.5 and 22.2 minutes in two runs (13 and 16
+minutes of specification rows, 5 and 6 of faults) and gave the same figures.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed in signoff/pending with their reasons.
