@@ -8,11 +8,13 @@ PYTHON    ?= python3
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := bias opamp cmfb cmfb_caps comparators sampler
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS   := opamp cmfb bias
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER    ?= tt
 
-.PHONY: all netlists logic test transfer signoff plots schematic-plots crossings clean
+.PHONY: all netlists logic layouts merged test transfer signoff plots schematic-plots layout-plots crossings clean
 
-all: netlists logic
+all: netlists logic layouts merged
 
 # ------------------------------------------------------------------------------
 # Leaf schematics
@@ -28,6 +30,35 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Layouts
+# ------------------------------------------------------------------------------
+# Each drawn block is one Magic Tcl script. Magic runs in a folder of its own per
+# block, and the script writes the GDS only at its end, so a script that stops
+# on an error leaves none.
+
+layouts: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout/$* build/gds
+	@rm -f $@
+	cd build/layout/$* && GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/$*.tcl < /dev/null > $(CURDIR)/build/layout/$*.log 2>&1
+	@test -s $@ || { echo "layout/$*.tcl wrote no GDS; see build/layout/$*.log"; exit 1; }
+
+# Magic writes one device a finger. The simulated netlist of each drawn block
+# is its extraction with the parallel fingers merged into m devices, which
+# keeps every wiring capacitor and the junction sums and runs about as fast as
+# the schematic.
+
+merged: $(LAYOUTS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds build/xschem/%.spice scripts/merge_parallel.py
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 \
+	  || { cat build/layout/$*.extract.log; exit 1; }
+	$(PYTHON) scripts/merge_parallel.py build/extracted/$*.spice $@
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -55,7 +86,7 @@ transfer: all
 signoff: all
 	signoff run signoff/stage.toml
 
-plots: doc/plots/transfer_tt.png schematic-plots
+plots: doc/plots/transfer_tt.png schematic-plots layout-plots
 
 doc/plots/transfer_tt.png: build/signoff/stage.sim.transfer/spec/transfer/tt/post.log scripts/plot_transfer.py
 	$(PYTHON) scripts/plot_transfer.py $< $@
@@ -79,6 +110,20 @@ doc/plots/%_sch.png: xschem/%.sch scripts/png_palette.py
 	  --command "xschem zoom_full; xschem print svg build/plots/$*.svg $(or $(SHEET_$*),$(SHEET)); exit" $<
 	rsvg-convert -w $(word 1,$(or $(SHEET_$*),$(SHEET))) -b white build/plots/$*.svg -o build/plots/$*.png
 	$(PYTHON) scripts/png_palette.py build/plots/$*.png $@
+
+# ------------------------------------------------------------------------------
+# Layout pictures
+# ------------------------------------------------------------------------------
+# KLayout's Python module draws each GDS with the kit's layer colours.
+
+PYTHON_EXE ?= python3
+
+layout-plots: $(LAYOUTS:%=doc/plots/%_layout.png)
+
+doc/plots/%_layout.png: build/gds/%.gds scripts/plot_layout.py scripts/png_palette.py
+	@mkdir -p build/plots
+	$(PYTHON_EXE) scripts/plot_layout.py $< build/plots/$*_layout.png
+	$(PYTHON) scripts/png_palette.py build/plots/$*_layout.png $@
 
 # ------------------------------------------------------------------------------
 # Crossings, outside CI

@@ -185,3 +185,58 @@ After the boost capacitor shrank to 0.17 pF, the static phase-2 search still
 aimed every held gate at its output plus vdd, which made the flip switch
 stronger in the loop benches than in operation. The search now takes the
 boost from one phase-2 edge of the same circuit (0.81 vdd at tt).
+
+1.18 Drawn devices in other model bins
+--------------------------------------
+
+The first drawn opamp split M2 into four 7 um fingers and M0 into ten 4 um
+fingers, and the first drawn bias split the replica and mirror devices M3Y,
+M3Z, M3W, M4R, M0WC and M5R into two 3 um fingers, M1Z into two 4 um fingers,
+M6R into three 4.75 um fingers and M8R into eight 5 um fingers. LVS passed,
+because it merges parallel devices and compares summed widths, but the kit's
+models are binned by finger width, so the drawn devices ran at other
+thresholds than the schematic's. At slow the drawn opamp read 55.5 dB of loop
+gain and 68.6 deg of phase margin, against 49.6 dB and 77.5 deg with the
+schematic's finger widths (loop bench, private runs), and with the drawn bias the
+transfer bench refused to measure because the output common mode settled
+17.1, 10.4 and 15.9 mV below vcm at tt, slow and fast (5 mV is the bench's
+limit; the schematic gives 1.2, 0.7 and 2.4 mV). Every drawn device now keeps
+its schematic finger width. M6 (28 um) and M8 (40 um) of the opamp are drawn
+as 14 and 25 um fingers, which lie in the same bin of pfet_01v8_lvt (7 um and
+wider). The transfer bench at tt then read 3.3 mV (private run).
+
+1.19 Output and mirror wiring in the first drawn opamp
+------------------------------------------------------
+
+The first drawn opamp carried 214 fF of wiring on each output, 286 fF on s8p
+and s8n and 100 fF on d1a and d1b, and the loop bench on it gave phase margins
+of 70.3, 68.6 and 69.5 deg at tt, slow and fast against 76.0, 79.5 and 72.7 deg
+on the schematic (signoff run of signoff/opamp.toml). The metal2 bands over M8
+were cut from 11.7 to 2 um, and the mirror gates were given contacts on the top
+side only with no metal2 gate strap. Outputs then carried 155 fF, s8 205 fF
+and d1 76 fF, and the phase margins became 74.7, 78.5 and 71.2 deg.
+
+1.20 DRC of the first drawn cells
+---------------------------------
+
+Guard rings with contacts on all four sides crowded the ring corners (KLayout
+ct.2 and m1.1, Magic mcon.2 and met1.1, about 120 each), so the rings carry
+contacts on the top and bottom sides only. A 0.26 um via1 stands out of the
+kit's 0.23 um source, drain and gate strips (via.5a), so metal1 is painted
+over each via first. In the bias, the ring of RC overlapped the ring of MC1
+with contact rows out of line (licon.2); RC moved 0.6 um away with its own
+ring tied to vss.
+
+1.21 Extracted benches four times slower than the schematic
+-----------------------------------------------------------
+
+Magic writes one device a finger, so the drawn opamp came out as 322
+transistors against the schematic's 18, and the loop bench, which holds two
+opamps, took 17 CPU-minutes at tt against 4 on the schematic. With the loop,
+cmloop and noise benches and the loop_ugf fault at that cost, CI would have
+run well past its 30-minute aim. The simulated netlist of each drawn block is
+now its extraction with the parallel fingers merged into m devices
+(scripts/merge_parallel.py), which keeps every wiring capacitor and the sums of
+the junction areas and perimeters. The loop bench at tt then read 74.73 deg
+and 109.1 MHz against 74.72 deg and 109.2 MHz on the unmerged extraction, in
+about a quarter of the time (signoff/opamp.toml, private runs).

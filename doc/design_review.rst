@@ -177,7 +177,7 @@ finding with the failing case, the fix and the run that covers it.
      - major
      - Repairs, crossings and readable schematics first; the opamp, CMFB and
        bias netlists are frozen before any layout.
-     - the order of work
+     - the order of work; lvs in signoff/opamp.toml, cmfb.toml and bias.toml
    * - DR-16
      - Two logic rows read one bench, so a reset test run as a second bench
        leaves logic_reset without a figure.

@@ -58,8 +58,6 @@ T {one finger of M8A, M6R VDS as M6A} 708 1710 0 1 0.16 0.16 {}
 T {one finger of M5A} 732 1860 0 0 0.16 0.16 {}
 T {one finger of M4A} 732 1985 0 0 0.16 0.16 {}
 T {half a finger of M7A plus 1.8%} 1008 1635 0 1 0.16 0.16 {}
-B 4 1360 1340 1960 2100 {fill=false dash=6}
-T {wire loads} 1375 1350 0 0 0.4 0.4 {}
 N -60 0 100 0 {}
 N -60 460 100 460 {}
 N 0 720 140 720 {}
@@ -249,15 +247,7 @@ N 1280 780 1300 780 {}
 N 1300 780 1300 820 {}
 N 1300 780 1350 780 {}
 N 1350 780 1460 780 {}
-N 1400 1590 1440 1590 {}
-N 1400 1870 1440 1870 {}
 N 1420 1100 1460 1100 {}
-N 1440 1480 1440 1500 {}
-N 1440 1560 1440 1590 {}
-N 1440 1590 1530 1590 {}
-N 1440 1760 1440 1780 {}
-N 1440 1840 1440 1870 {}
-N 1440 1870 1530 1870 {}
 N 1500 720 1500 750 {}
 N 1500 720 1700 720 {}
 N 1500 750 1500 780 {}
@@ -267,22 +257,10 @@ N 1500 870 1500 1070 {}
 N 1500 870 1640 870 {}
 N 1500 1100 1500 1130 {}
 N 1500 1130 1500 1190 {}
-N 1530 1480 1530 1500 {}
-N 1530 1560 1530 1590 {}
-N 1530 1590 1620 1590 {}
-N 1530 1760 1530 1780 {}
-N 1530 1840 1530 1870 {}
-N 1530 1870 1620 1870 {}
 N 1600 260 1640 260 {}
 N 1620 70 1620 170 {}
 N 1620 70 1640 70 {}
 N 1620 170 1680 170 {}
-N 1620 1480 1620 1500 {}
-N 1620 1560 1620 1590 {}
-N 1620 1590 1710 1590 {}
-N 1620 1760 1620 1780 {}
-N 1620 1840 1620 1870 {}
-N 1620 1870 1710 1870 {}
 N 1640 780 1640 870 {}
 N 1640 780 1660 780 {}
 N 1640 870 1700 870 {}
@@ -297,22 +275,6 @@ N 1700 720 1700 750 {}
 N 1700 750 1700 780 {}
 N 1700 810 1700 870 {}
 N 1700 870 1840 870 {}
-N 1710 1480 1710 1500 {}
-N 1710 1560 1710 1590 {}
-N 1710 1590 1800 1590 {}
-N 1710 1760 1710 1780 {}
-N 1710 1840 1710 1870 {}
-N 1710 1870 1800 1870 {}
-N 1800 1480 1800 1500 {}
-N 1800 1560 1800 1590 {}
-N 1800 1590 1890 1590 {}
-N 1800 1760 1800 1780 {}
-N 1800 1840 1800 1870 {}
-N 1800 1870 1890 1870 {}
-N 1890 1480 1890 1500 {}
-N 1890 1560 1890 1590 {}
-N 1890 1760 1890 1780 {}
-N 1890 1840 1890 1870 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 70 0 0 {name=MS3 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 80 260 0 0 {name=MS2 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=MS1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -380,29 +342,3 @@ C {lab_wire.sym} 740 1600 0 1 {name=l30 sig_type=std_logic lab=s8r}
 C {lab_pin.sym} 640 1820 0 0 {name=l31 sig_type=std_logic lab=nb_casc}
 C {lab_pin.sym} 800 1670 0 1 {name=l32 sig_type=std_logic lab=pb_casc}
 C {lab_pin.sym} 610 1670 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {capa.sym} 1440 1530 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 1480 0 1 {name=l34 sig_type=std_logic lab=pb_core}
-C {capa.sym} 1530 1530 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1530 1480 0 1 {name=l35 sig_type=std_logic lab=rs}
-C {capa.sym} 1620 1530 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1620 1480 0 1 {name=l36 sig_type=std_logic lab=st}
-C {capa.sym} 1710 1530 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1710 1480 0 1 {name=l37 sig_type=std_logic lab=vg3}
-C {capa.sym} 1800 1530 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1480 0 1 {name=l38 sig_type=std_logic lab=dz}
-C {capa.sym} 1890 1530 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1890 1480 0 1 {name=l39 sig_type=std_logic lab=pb_rep}
-C {capa.sym} 1440 1810 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 1760 0 1 {name=l40 sig_type=std_logic lab=tz}
-C {capa.sym} 1530 1810 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1530 1760 0 1 {name=l41 sig_type=std_logic lab=g6}
-C {capa.sym} 1620 1810 0 0 {name=Cw9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1620 1760 0 1 {name=l42 sig_type=std_logic lab=no1}
-C {capa.sym} 1710 1810 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1710 1760 0 1 {name=l43 sig_type=std_logic lab=dw}
-C {capa.sym} 1800 1810 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1760 0 1 {name=l44 sig_type=std_logic lab=tw}
-C {capa.sym} 1890 1810 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1890 1760 0 1 {name=l45 sig_type=std_logic lab=s8r}
-C {lab_pin.sym} 1400 1590 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1400 1870 0 0 {name=l47 sig_type=std_logic lab=vss}

@@ -47,8 +47,6 @@ T {refresh to pb_out} 1150 275 0 0 0.2 0.2 {}
 T {lvt pair, wide for the refresh at slow} 920 275 0 0 0.2 0.2 {}
 T {onto the sense cap} 550 275 0 0 0.2 0.2 {}
 T {lvt pair, wide for the refresh at slow} 320 275 0 0 0.2 0.2 {}
-B 4 -1410 480 -600 760 {fill=false dash=6}
-T {wire loads} -1395 490 0 0 0.4 0.4 {}
 N -1500 -300 -1130 -300 {}
 N -1500 -60 -1130 -60 {}
 N -1500 100 -1130 100 {}
@@ -65,10 +63,6 @@ N -1280 140 -1130 140 {}
 N -1280 200 -1180 200 {}
 N -1280 230 -1280 260 {}
 N -1280 260 -1130 260 {}
-N -1220 670 -1180 670 {}
-N -1180 570 -1180 590 {}
-N -1180 650 -1180 670 {}
-N -1180 670 -1000 670 {}
 N -1130 -300 -1130 -260 {}
 N -1130 -300 -530 -300 {}
 N -1130 -260 -980 -260 {}
@@ -81,18 +75,12 @@ N -1130 260 -1130 340 {}
 N -1130 260 -980 260 {}
 N -1080 -200 -980 -200 {}
 N -1080 200 -980 200 {}
-N -1000 570 -1000 590 {}
-N -1000 650 -1000 670 {}
-N -1000 670 -820 670 {}
 N -980 -260 -980 -230 {}
 N -980 -170 -980 -140 {}
 N -980 140 -980 170 {}
 N -980 230 -980 260 {}
 N -940 -200 -920 -200 {}
 N -940 200 -920 200 {}
-N -820 570 -820 590 {}
-N -820 650 -820 670 {}
-N -820 670 -640 670 {}
 N -740 -200 -720 -200 {}
 N -740 200 -720 200 {}
 N -680 -260 -680 -230 {}
@@ -105,8 +93,6 @@ N -680 140 -530 140 {}
 N -680 200 -580 200 {}
 N -680 230 -680 260 {}
 N -680 260 -530 260 {}
-N -640 570 -640 590 {}
-N -640 650 -640 670 {}
 N -530 -300 -530 -260 {}
 N -530 -260 -380 -260 {}
 N -530 -140 -530 -60 {}
@@ -207,10 +193,6 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -200 0 1 {name=MN7 W=4 L=0.15 nf=1 mult=1
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -200 0 0 {name=MP7 W=8 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 1 {name=MN8 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 200 0 0 {name=MP8 W=8 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {capa.sym} -1180 620 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -1000 620 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -820 620 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -640 620 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -1180 -200 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1080 -200 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1340 -200 0 0 {name=l3 sig_type=std_logic lab=ph1}
@@ -245,8 +227,3 @@ C {lab_pin.sym} 740 200 0 1 {name=l31 sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 320 200 0 0 {name=l32 sig_type=std_logic lab=ph2b}
 C {lab_pin.sym} 1500 -60 0 1 {name=l33 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1500 340 0 1 {name=l34 sig_type=std_logic lab=pb_out}
-C {lab_pin.sym} -1180 570 0 1 {name=l35 sig_type=std_logic lab=rpt}
-C {lab_pin.sym} -1000 570 0 1 {name=l36 sig_type=std_logic lab=rpb}
-C {lab_pin.sym} -820 570 0 1 {name=l37 sig_type=std_logic lab=rnt}
-C {lab_pin.sym} -640 570 0 1 {name=l38 sig_type=std_logic lab=rnb}
-C {lab_pin.sym} -1220 670 0 0 {name=l39 sig_type=std_logic lab=vss}

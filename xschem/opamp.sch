@@ -50,16 +50,10 @@ T {fixed half} 1010 -300 0 1 0.16 0.16 {}
 T {CMFB half} 1290 -292 0 1 0.16 0.16 {}
 T {tail cascode on nb_casc, M0 VDS as M4A, holds the pair current against input common mode} 10 118 0 0 0.16 0.16 {}
 T {tail 200 uA, 20 fingers of core MN1} 10 238 0 0 0.16 0.16 {}
-B 4 -1450 420 -150 700 {fill=false dash=6}
-T {wire loads} -1435 430 0 0 0.4 0.4 {}
 N -1500 -420 -1300 -420 {}
 N -1500 -60 -1060 -60 {}
 N -1500 300 -1060 300 {}
 N -1370 -330 -1340 -330 {}
-N -1360 610 -1320 610 {}
-N -1320 510 -1320 530 {}
-N -1320 590 -1320 610 {}
-N -1320 610 -1170 610 {}
 N -1300 -420 -1300 -360 {}
 N -1300 -420 -1060 -420 {}
 N -1300 -360 -1300 -330 {}
@@ -68,9 +62,6 @@ N -1300 -240 -1240 -240 {}
 N -1240 -240 -1060 -240 {}
 N -1180 -160 -1060 -160 {}
 N -1180 40 -1060 40 {}
-N -1170 510 -1170 530 {}
-N -1170 590 -1170 610 {}
-N -1170 610 -1020 610 {}
 N -1060 -420 -1060 -360 {}
 N -1060 -420 -680 -420 {}
 N -1060 -360 -1060 -330 {}
@@ -87,18 +78,9 @@ N -1020 -330 -990 -330 {}
 N -1020 -160 -990 -160 {}
 N -1020 40 -990 40 {}
 N -1020 200 -720 200 {}
-N -1020 510 -1020 530 {}
-N -1020 590 -1020 610 {}
-N -1020 610 -870 610 {}
-N -870 510 -870 530 {}
-N -870 590 -870 610 {}
-N -870 610 -720 610 {}
 N -740 -330 -720 -330 {}
 N -720 140 -720 200 {}
 N -720 140 -680 140 {}
-N -720 510 -720 530 {}
-N -720 590 -720 610 {}
-N -720 610 -570 610 {}
 N -680 -420 -680 -360 {}
 N -680 -420 680 -420 {}
 N -680 -360 -680 -330 {}
@@ -110,15 +92,7 @@ N -680 200 -680 230 {}
 N -680 230 -680 300 {}
 N -680 300 0 300 {}
 N -600 -200 -260 -200 {}
-N -570 510 -570 530 {}
-N -570 590 -570 610 {}
-N -570 610 -420 610 {}
-N -420 510 -420 530 {}
-N -420 590 -420 610 {}
-N -420 610 -270 610 {}
 N -360 -80 -300 -80 {}
-N -270 510 -270 530 {}
-N -270 590 -270 610 {}
 N -260 -200 -260 -110 {}
 N -260 -80 -140 -80 {}
 N -260 -50 -260 0 {}
@@ -196,14 +170,6 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -1320 -330 0 0 {name=M7A W=14 L=0.5 nf=1 mult
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -330 0 1 {name=M7B W=14 L=0.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1040 -160 0 1 {name=M8A W=800 L=1.0 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -160 0 0 {name=M8B W=800 L=1.0 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {capa.sym} -1320 560 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -1170 560 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -1020 560 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -870 560 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -720 560 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -570 560 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -420 560 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} -270 560 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1500 -420 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1500 300 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -140 -80 0 1 {name=l3 sig_type=std_logic lab=vss}
@@ -233,12 +199,3 @@ C {lab_pin.sym} 120 80 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -60 200 0 0 {name=l27 sig_type=std_logic lab=nb_tail}
 C {lab_wire.sym} -60 0 0 0 {name=l28 sig_type=std_logic lab=tail}
 C {lab_wire.sym} 0 140 0 0 {name=l29 sig_type=std_logic lab=t0}
-C {lab_pin.sym} -1320 510 0 1 {name=l30 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -1170 510 0 1 {name=l31 sig_type=std_logic lab=t0}
-C {lab_pin.sym} -1020 510 0 1 {name=l32 sig_type=std_logic lab=d1a}
-C {lab_pin.sym} -870 510 0 1 {name=l33 sig_type=std_logic lab=d1b}
-C {lab_pin.sym} -720 510 0 1 {name=l34 sig_type=std_logic lab=s4p}
-C {lab_pin.sym} -570 510 0 1 {name=l35 sig_type=std_logic lab=s4n}
-C {lab_pin.sym} -420 510 0 1 {name=l36 sig_type=std_logic lab=s8p}
-C {lab_pin.sym} -270 510 0 1 {name=l37 sig_type=std_logic lab=s8n}
-C {lab_pin.sym} -1360 610 0 0 {name=l38 sig_type=std_logic lab=vss}

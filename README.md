@@ -61,60 +61,85 @@ The stage subcircuit (spice/stage.spice) has the following ports.
 ## 2. Results
 
 The table gives each row of the specification, and the project's own rows, at
-the three sign-off corners.
+the three sign-off corners, in two columns a corner.
 
-All figures below come from the schematic netlists (no layout is extracted
-yet), in one `signoff run -j 4 signoff/stage.toml` of 2026-12-21 on 8 cores,
-made while the crossing run shared the machine. The threshold rows give mean
-minus and mean plus 3 sigma over 30 fixed-seed mismatch samples.
+The schematic (sch) columns come from the schematic netlists with estimated
+wire loads, in the `signoff run -j 4 signoff/stage.toml` of 2026-12-21 made
+before the layouts, while the crossing run shared the machine. The extracted
+(ext) columns come from `signoff run -j 6 signoff/stage.toml` of 2026-12-21 on
+the drawn opamp, CMFB and bias, each simulated from Magic's C-only extraction
+with its parallel fingers merged, while the sampler, comparators and CMFB
+capacitors stay schematic. The threshold rows give mean minus and mean plus
+3 sigma over 30 fixed-seed mismatch samples; they simulate the comparators
+alone and are the same in both runs.
 
-| row               | limit            | tt            | slow          | fast          |
-|-------------------|------------------|---------------|---------------|---------------|
-| gain_error        | <= 1.0 %         | 0.234 %       | 0.567 %       | 0.246 %       |
-| function_typical  | <= 5 mV          | 0.55 mV       |               |               |
-| function_corners  | <= 5 mV          | 0.55 mV       | 1.32 mV       | 0.61 mV       |
-| loop_ugf          | >= 45 MHz        | 115.5 MHz     | 94.3 MHz      | 151.5 MHz     |
-| phase_margin      | >= 55 deg        | 76.0 deg      | 79.5 deg      | 72.7 deg      |
-| threshold_high    | within +/-80 mV  | -30.0 / +28.1 | -26.6 / +24.3 | -35.1 / +33.1 |
-| threshold_low     | within +/-80 mV  | -22.4 / +20.5 | -20.3 / +19.6 | -26.7 / +23.7 |
-| bias_startup      | <= 2 us          | 0.15 us       | 0 us          | 0.27 us       |
-| power             | <= 4 mW          | 1.89 mW       |               |               |
-| cm_phase_margin   | >= 45 deg        | 88.0 deg      | 91.0 deg      | 85.9 deg      |
-| bias_phase_margin | >= 45 deg        | 90.8 deg      | 96.5 deg      | 91.4 deg      |
-| cm_ugf            | >= 25 MHz        | 84.5 MHz      | 45.9 MHz      | 82.9 MHz      |
-| cm_startup        | <= 15 periods    | 2             | 4             | 3             |
-| sampler_stress    | <= 50 mV         | 40.3 mV       | 33.4 mV       | 46.9 mV       |
-| noise (stretch)   | <= 200 uVrms     | 220 uVrms     | 187 uVrms     | 269 uVrms     |
-| model_agreement   | <= 0.3 pp        | not built     | not built     | not built     |
+| row               | limit           | tt sch   | tt ext   | slow sch | slow ext | fast sch | fast ext |
+|-------------------|-----------------|----------|----------|----------|----------|----------|----------|
+| gain_error        | <= 1.0 %        | 0.234    | 0.243    | 0.567    | 0.624    | 0.246    | 0.252    |
+| function_typical  | <= 5 mV         | 0.55     | 0.57     |          |          |          |          |
+| function_corners  | <= 5 mV         | 0.55     | 0.57     | 1.32     | 1.47     | 0.61     | 0.64     |
+| loop_ugf          | >= 45 MHz       | 115.5    | 107.6    | 94.3     | 83.4     | 151.5    | 143.3    |
+| phase_margin      | >= 55 deg       | 76.0     | 74.5     | 79.5     | 78.3     | 72.7     | 70.9     |
+| threshold_high    | within +/-80 mV | -30.0 / +28.1 | -30.0 / +28.1 | -26.6 / +24.3 | -26.6 / +24.3 | -35.1 / +33.1 | -35.1 / +33.1 |
+| threshold_low     | within +/-80 mV | -22.4 / +20.5 | -22.4 / +20.5 | -20.3 / +19.6 | -20.3 / +19.6 | -26.7 / +23.7 | -26.7 / +23.7 |
+| bias_startup      | <= 2 us         | 0.15     | 0.14     | 0        | 0        | 0.27     | 0.26     |
+| power             | <= 4 mW         | 1.89     | 1.88     |          |          |          |          |
+| cm_phase_margin   | >= 45 deg       | 88.0     | 89.3     | 91.0     | 88.8     | 85.9     | 87.0     |
+| bias_phase_margin | >= 45 deg       | 90.8     | 88.3     | 96.5     | 95.2     | 91.4     | 90.0     |
+| cm_ugf            | >= 25 MHz       | 84.5     | 73.3     | 45.9     | 39.1     | 82.9     | 73.0     |
+| cm_startup        | <= 15 periods   | 2        | 2        | 4        | 6        | 3        | 3        |
+| sampler_stress    | <= 50 mV        | 40.3     | 39.9     | 33.4     | 33.4     | 46.9     | 46.8     |
+| noise (stretch)   | <= 200 uVrms    | 220      | 211      | 187      | 180      | 269      | 258      |
+| model_agreement   | <= 0.3 pp       | not built | not built | not built | not built | not built | not built |
 
-cm_ugf, cm_startup and sampler_stress are rows of the project. cm_startup is
-the number of periods after a 1 us rail ramp until the output common mode
-stays within 5 mV of vcm, starting from empty CMFB capacitors. sampler_stress
-is the largest gate-source, gate-drain or drain-source voltage of any sampler
-device above the corner rail over the full-scale staircase (from the end of
-the 16-period prelude, whose operating point leaves X without a DC path). The
-noise figure is an estimate, because ngspice has no periodic noise analysis:
-the .noise output of the static amplification circuit from 100 kHz to 10 GHz,
-referred to the input by the gain of two, summed in power with the sampled
-kT/C of 1 pF a side. Both planted faults were caught in the same run.
+Units are those of the limit column. cm_ugf, cm_startup and sampler_stress
+are rows of the project. cm_startup is the number of periods after a 1 us
+rail ramp until the output common mode stays within 5 mV of vcm, starting
+from empty CMFB capacitors. sampler_stress is the largest gate-source,
+gate-drain or drain-source voltage of any sampler device above the corner
+rail over the full-scale staircase (from the end of the 16-period prelude,
+whose operating point leaves X without a DC path). The noise figure is an
+estimate, because ngspice has no periodic noise analysis: the .noise output
+of the static amplification circuit from 100 kHz to 10 GHz, referred to the
+input by the gain of two, summed in power with the sampled kT/C of 1 pF a
+side. The planted faults were caught in both runs.
 
 Each block's shortest bench was also run outside CI at seven crossings of
 process, rail, temperature and passives (`make crossings`), where every row
-was met on the schematic; doc/crossings.rst gives the figures.
+was met on the schematic; doc/crossings.rst gives the figures. The crossings
+were not run again on the drawn blocks.
 
-The sign-off run took 32 minutes for the specification rows and 6 minutes for
-the faults while the crossing run shared the machine. .ci/run on a clean
-clone, alone on 8 cores, took 18.5 and 22.2 minutes in two runs (13 and 16
-minutes of specification rows, 5 and 6 of faults) and gave the same figures.
+The drawn blocks are listed in the following table. Each has its own
+configuration, which holds zero DRC errors in the KLayout deck and Magic's
+full rules, an LVS match and one row on the extracted block. Each ended
+SIGNOFF PASS in `signoff run -j 2 signoff/NAME.toml` of 2026-12-21, run beside
+the extracted stage run, and the row figures below come from those runs.
+
+| block | script          | size (um)     | wiring | matching | row on the extracted block (tt / slow / fast) |
+|-------|-----------------|---------------|--------|----------|------------------------------------------------|
+| opamp | layout/opamp.tcl | 91.4 x 81.3  | 1542 fF | input pair common-centroid (ABBA) with dummies, M3:M4 interdigitated 1:2 with dummies, halves mirrored | phase_margin 74.7 / 78.5 / 71.2 deg |
+| cmfb  | layout/cmfb.tcl  | 10.6 x 17.2  | 50 fF | p and n halves mirrored about the centre, clocks on full-width rails | cm_phase_margin 88.4 / 91.1 / 86.4 deg |
+| bias  | layout/bias.tcl  | 55.2 x 48.4  | 226 fF | MN1 and MN2 common-centroid (B B A B B) with dummies, replica devices together | bias_startup 0.14 / 0 / 0.26 us |
+
+Every drawn device keeps its schematic finger width, or for M6 and M8 of the
+opamp a width in the same model bin, because the kit's models are binned by
+finger width (design failure 1.18). The wiring column is Magic's total
+wiring capacitance. The layout fault (tests/faults/mirror_gate_via_missing.patch,
+a via left out between each mirror's gate bar and its d1 stub) fails lvs in
+signoff/opamp.toml. Pictures of the three cells are in doc/plots/*_layout.png.
+
+The extracted stage run took 17 minutes for the specification rows and 6
+minutes for the faults on 6 cores, beside the three block runs (9, 2 and 1
+minutes).
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed in signoff/pending with their reasons.
 
 ## 3. Use
 
-The tools are the ones installed on the chip machine: ngspice, xschem, yosys
-with read_slang, Icarus Verilog, the sky130A PDK under `$PDK_ROOT` and the
-project's sign-off command `signoff`. Python 3 needs numpy, scipy, matplotlib,
+The tools are the ones installed on the chip machine: ngspice, xschem, Magic,
+Netgen, KLayout, yosys with read_slang, Icarus Verilog, the sky130A PDK under
+`$PDK_ROOT` and the project's sign-off command `signoff`. Python 3 needs numpy, scipy, matplotlib,
 pillow and pytest (requirements.txt).
 
 Run the transfer bench at the typical corner, which prints the stage's
@@ -134,9 +159,15 @@ also writes doc/crossings_table.rst:
     make crossings
 
 Render the leaf schematics to doc/plots/ (needs rsvg-convert, from Debian's
-librsvg2-bin):
+librsvg2-bin), and the three layouts from their GDS (needs KLayout's Python
+module, which `$PYTHON_EXE` has on the chip machine):
 
     make schematic-plots
+    make layout-plots PYTHON_EXE=$PYTHON_EXE
+
+`make layouts` runs the three Magic scripts into build/gds/, and `make merged`
+extracts them (`signoff extract`) and merges their parallel fingers into the
+netlists that the benches simulate (build/merged/).
 
 `signoff` is a tool the project needs and does not contain. Only a run whose
 last line reads SIGNOFF PASS is signed off. While rows stand in
@@ -151,3 +182,4 @@ signoff/pending the verdict is SIGNOFF OPEN.
 | doc/crossings.rst        | block benches at the crossing corners, schematic, `make crossings` |
 | doc/plots/transfer_tt.png | residue against input at tt, schematic, transfer bench |
 | doc/plots/*_sch.png      | leaf schematics, rendered by `make schematic-plots` |
+| doc/plots/*_layout.png   | drawn opamp, CMFB and bias, rendered by `make layout-plots` |
