@@ -54,9 +54,13 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 
 merged: $(LAYOUTS:%=build/merged/%.spice)
 
-build/merged/%.spice: build/gds/%.gds build/xschem/%.spice scripts/merge_parallel.py
-	@mkdir -p $(@D)
-	signoff extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 \
+# The block's configuration names the merged netlist as its extraction, so the
+# plain one is taken with a copy of the configuration that does not.
+
+build/merged/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml scripts/merge_parallel.py
+	@mkdir -p $(@D) build/layout
+	sed '/^extracted *=/d' signoff/$*.toml > build/layout/$*_magic.toml
+	signoff extract build/layout/$*_magic.toml $* > build/layout/$*.extract.log 2>&1 \
 	  || { cat build/layout/$*.extract.log; exit 1; }
 	$(PYTHON) scripts/merge_parallel.py build/extracted/$*.spice $@
 
