@@ -128,9 +128,11 @@ wiring capacitance. The layout fault (tests/faults/mirror_gate_via_missing.patch
 a via left out between each mirror's gate bar and its d1 stub) fails lvs in
 signoff/opamp.toml. Pictures of the three cells are in doc/plots/*_layout.png.
 
-The extracted stage run took 17 minutes for the specification rows and 6
-minutes for the faults on 6 cores, beside the three block runs (9, 2 and 1
-minutes).
+.ci/run on a clean clone of a539b4f, alone on 8 cores with an empty HOME,
+exited 0 in 29.9 minutes with the same figures: 69 tests passed, the three
+block configurations ran one after another in about 13 minutes, and the
+stage took 15 minutes for its rows and 5 for its faults. .ci/run now runs the
+three block configurations side by side before the stage.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed in signoff/pending with their reasons.
