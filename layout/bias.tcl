@@ -8,15 +8,6 @@ source [file join [file dirname [info script]] draw.tcl]
 # Geometry helpers (um)
 # ------------------------------------------------------------------------------
 
-proc um {v} {
-    format %.3f [expr {round($v * 200) / 200.0}]
-}
-
-proc area {layer x1 y1 x2 y2} {
-    rect $layer [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-}
-
 set vias {}
 
 proc cut {type x y half} {
@@ -24,19 +15,19 @@ proc cut {type x y half} {
 }
 
 proc via1 {x y} {
-    area metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    area metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
     cut via1 $x $y 0.13
 }
 
 proc via2 {x y} {
-    area metal2 [expr {$x - 0.185}] [expr {$y - 0.15}] [expr {$x + 0.185}] [expr {$y + 0.15}]
-    area metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.15}] [expr {$x + 0.185}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     cut via2 $x $y 0.14
 }
 
 proc mcon {x y} {
-    area metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
     cut mcon $x $y 0.085
 }
 
@@ -44,7 +35,7 @@ proc mcon {x y} {
 proc paint_cuts {} {
     foreach c $::vias {
         lassign $c type x y half
-        area $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
 
@@ -145,13 +136,13 @@ proc tracks {} {
     foreach key [array names ::reach] {
         set xs [lsort -real $::reach($key)]
         set y $::track($key)
-        area metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] \
+        rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] \
             [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
     }
 }
 
 proc riser {x y1 y2} {
-    area metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
 }
 
 # Gate to its track, fingers joined over their contacts
@@ -160,7 +151,7 @@ proc gate_to {name ch net {x ""}} {
     set l [get $name l]
     set y1 [expr {[top $name] + [get $name pad]}]
     if {$nf > 1} {
-        area metal1 [expr {[gate $name 0] - $l / 2.0 + 0.02}] $y1 \
+        rect metal1 [expr {[gate $name 0] - $l / 2.0 + 0.02}] $y1 \
             [expr {[gate $name [expr {$nf - 1}]] + $l / 2.0 - 0.02}] [expr {$y1 + 0.23}]
     }
     if {$x eq ""} {
@@ -188,25 +179,25 @@ proc diode {name i} {
     if {[get $name nf] == 1} {
         set xg [gate $name 0]
         if {$i == 0} {
-            area metal1 [expr {$x - 0.115}] [expr {[top $name] - 0.3}] $xg $y2
+            rect metal1 [expr {$x - 0.115}] [expr {[top $name] - 0.3}] $xg $y2
         } else {
-            area metal1 $xg [expr {[top $name] - 0.3}] [expr {$x + 0.115}] $y2
+            rect metal1 $xg [expr {[top $name] - 0.3}] [expr {$x + 0.115}] $y2
         }
     } else {
-        area metal1 [expr {$x - 0.115}] [expr {[top $name] - 0.3}] [expr {$x + 0.115}] $y2
+        rect metal1 [expr {$x - 0.115}] [expr {[top $name] - 0.3}] [expr {$x + 0.115}] $y2
     }
 }
 
 # Strips tied to the guard ring in local interconnect
 proc tie_all {name} {
-    area locali [expr {[strip $name 0] - 0.085}] [expr {[ringbottom $name] - 0.085}] \
+    rect locali [expr {[strip $name 0] - 0.085}] [expr {[ringbottom $name] - 0.085}] \
         [expr {[strip $name [get $name nf]] + 0.085}] [expr {[bottom $name] + 0.05}]
 }
 
 # Gate tied to the guard ring
 proc tie_gate {name} {
     set x [gate $name 0]
-    area locali [expr {$x - 0.085}] [padmid $name] [expr {$x + 0.085}] [expr {[ringtop $name] + 0.085}]
+    rect locali [expr {$x - 0.085}] [padmid $name] [expr {$x + 0.085}] [expr {[ringtop $name] + 0.085}]
 }
 
 # Guard ring contact at (x, y) to a track
@@ -224,14 +215,14 @@ proc jump {x net ch1 ch2} {
     set y2 $::track($ch2,$net)
     via2 $x $y1
     via2 $x $y2
-    area metal3 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
+    rect metal3 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
     attach $ch1 $net $x
     attach $ch2 $net $x
 }
 
 proc port_at {net ch x} {
     set y $::track($ch,$net)
-    pin $net metal2 [um [expr {$x - 0.3}]] [um [expr {$y - 0.15}]] [um [expr {$x + 0.3}]] [um [expr {$y + 0.15}]]
+    pin $net metal2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
     attach $ch $net $x
 }
 
@@ -465,7 +456,7 @@ set m8r_x 20.655
 
 # M6R source round the left end to vdd, which also ties its ring
 set source_x [expr {$m6r_x - 7.78}]
-area metal1 [expr {$source_x - 0.115}] [expr {$y3 + 0.53}] [expr {$m6r_x - 7.0}] [expr {$y3 + 0.76}]
+rect metal1 [expr {$source_x - 0.115}] [expr {$y3 + 0.53}] [expr {$m6r_x - 7.0}] [expr {$y3 + 0.76}]
 riser $source_x [expr {$y3 + 0.76}] $track(c1,vdd)
 mcon $source_x [expr {$y3 + 0.4}]
 mcon $source_x [expr {$y3 - 0.4}]
@@ -501,20 +492,20 @@ foreach x {14.0 18.5 23.0 26.0} {
 # M8R source down to s8r on metal3
 set source_y [expr {$y5 + 0.645}]
 via1 29.45 $source_y
-area metal2 29.45 [expr {$source_y - 0.15}] 30.0 [expr {$source_y + 0.15}]
+rect metal2 29.45 [expr {$source_y - 0.15}] 30.0 [expr {$source_y + 0.15}]
 via2 30.0 $source_y
-area metal3 29.83 $track(c1,s8r) 30.17 $source_y
+rect metal3 29.83 $track(c1,s8r) 30.17 $source_y
 via2 30.0 $track(c1,s8r)
 attach c1 s8r 30.0
 
 # M8R ring up to vdd on metal3
 set ring_y [expr {$y5 + 1.215}]
 mcon 32.0 $ring_y
-area metal1 31.885 [expr {$ring_y - 0.145}] 32.68 [expr {$ring_y + 0.145}]
+rect metal1 31.885 [expr {$ring_y - 0.145}] 32.68 [expr {$ring_y + 0.145}]
 via1 32.55 $ring_y
-area metal2 32.55 [expr {$ring_y - 0.15}] 33.1 [expr {$ring_y + 0.15}]
+rect metal2 32.55 [expr {$ring_y - 0.15}] 33.1 [expr {$ring_y + 0.15}]
 via2 33.1 $ring_y
-area metal3 32.93 $track(c1,vdd) 33.27 $ring_y
+rect metal3 32.93 $track(c1,vdd) 33.27 $ring_y
 via2 33.1 $track(c1,vdd)
 attach c1 vdd 33.1
 
@@ -547,7 +538,7 @@ tracks
 paint_cuts
 
 set y $track(c2,pb_rep)
-box [um 50.6]um [um [expr {$y - 0.1}]]um [um 50.9]um [um [expr {$y + 0.1}]]um
+box [on_grid 50.6]um [on_grid [expr {$y - 0.1}]]um [on_grid 50.9]um [on_grid [expr {$y + 0.1}]]um
 label pb_rep FreeSans 0.2 0 0 0 c metal2
 
 finish bias

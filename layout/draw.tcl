@@ -28,9 +28,16 @@ proc place {name model x y args} {
     select clear
 }
 
-# Paint LAYER over the rectangle (x1, y1)-(x2, y2).
+# Snap to the 5 nm grid
+proc on_grid {v} {
+    format %.3f [expr {round($v * 200) / 200.0}]
+}
+
+# Paint LAYER over the rectangle with corners (x1, y1) and (x2, y2), in any
+# order.
 proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
+        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 

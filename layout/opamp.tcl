@@ -35,16 +35,6 @@ set mirror_units BABBABBABBABBAB
 # Helpers
 # ------------------------------------------------------------------------------
 
-# Snap to the 5 nm grid
-proc q {v} {
-    format %.3f [expr {round($v * 200) / 200.0}]
-}
-
-proc r {layer x1 y1 x2 y2} {
-    rect $layer [q [expr {min($x1, $x2)}]] [q [expr {min($y1, $y2)}]] \
-        [q [expr {max($x1, $x2)}]] [q [expr {max($y1, $y2)}]]
-}
-
 # Kit device and its wiring numbers
 # With gate contacts on the top side only, the kit still centres the guard ring
 # on (x, y), so the channel sits lower by half of the missing contact row.
@@ -89,18 +79,18 @@ proc padrow {name side} {
 # via that stands out of its metal1, so metal1 is painted over the via first.
 proc via1 {x1 y1 x2 y2 dir} {
     if {$dir eq "h"} {
-        r metal1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $y2
+        rect metal1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $y2
     } else {
-        r metal1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
+        rect metal1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
     }
-    r via1 $x1 $y1 $x2 $y2
+    rect via1 $x1 $y1 $x2 $y2
 }
 
 # Metal2 band across a device, via1 on listed columns
 proc band {name y1 y2 cols} {
     set y [key $name y]
     set nf [key $name nf]
-    r metal2 [expr {[col $name 0] - 0.2}] [expr {$y + $y1}] \
+    rect metal2 [expr {[col $name 0] - 0.2}] [expr {$y + $y1}] \
         [expr {[col $name $nf] + 0.2}] [expr {$y + $y2}]
     foreach k $cols {
         set x [col $name $k]
@@ -113,7 +103,7 @@ proc band {name y1 y2 cols} {
 proc gatebar {name side f1 f2} {
     set y [padrow $name $side]
     set h [expr {[key $name pad] / 2.0}]
-    r metal1 [expr {[finger $name $f1] - $h}] [expr {$y - 0.115}] \
+    rect metal1 [expr {[finger $name $f1] - $h}] [expr {$y - 0.115}] \
         [expr {[finger $name $f2] + $h}] [expr {$y + 0.115}]
 }
 
@@ -129,7 +119,7 @@ proc gatevias {name side fingers} {
 # Gate pad metal2 strap
 proc gatestrap {name side x1 x2} {
     set y [padrow $name $side]
-    r metal2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
+    rect metal2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
 }
 
 # Guard ring via1
@@ -147,9 +137,9 @@ proc dummy {name k} {
     set sides [expr {[key $name contacts] eq "top" ? 1 : {1 -1}}]
     foreach side $sides {
         set pad [padrow $name $side]
-        r metal1 [expr {[col $name $k] - 0.115}] [expr {$y + $side * ($hw - 0.3)}] \
+        rect metal1 [expr {[col $name $k] - 0.115}] [expr {$y + $side * ($hw - 0.3)}] \
             [expr {[col $name [expr {$k + 1}]] + 0.115}] [expr {$y + $side * $hw}]
-        r metal1 [expr {$x - $h}] [expr {$y + $side * ($hw - 0.1)}] \
+        rect metal1 [expr {$x - $h}] [expr {$y + $side * ($hw - 0.1)}] \
             [expr {$x + $h}] [expr {$pad + $side * 0.115}]
     }
 }
@@ -157,15 +147,15 @@ proc dummy {name k} {
 # Metal3 drop with via2 stops
 proc m3line {x width y1 y2 stops} {
     set h [expr {$width / 2.0}]
-    r metal3 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+    rect metal3 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
     foreach y $stops {
-        r via2 [expr {$x - $h + 0.05}] [expr {$y - 0.14}] [expr {$x + $h - 0.05}] [expr {$y + 0.14}]
+        rect via2 [expr {$x - $h + 0.05}] [expr {$y - 0.14}] [expr {$x + $h - 0.05}] [expr {$y + 0.14}]
     }
 }
 
 # Metal1 link between guard rings
 proc m1link {x y1 y2} {
-    r metal1 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    rect metal1 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
 }
 
 # Integer list
@@ -202,7 +192,7 @@ fet m0c  $nlvt 0 $n3_y 6   0.5 20
 fet m0   $nfet 0 $n4_y 2   0.5 20
 
 # One n-well under both PMOS rows
-r nwell [expr {-$p2_edge - 0.25}] [expr {$p2_y - 8.2}] [expr {$p2_edge + 0.25}] [expr {$p1_y + 13.65}]
+rect nwell [expr {-$p2_edge - 0.25}] [expr {$p2_y - 8.2}] [expr {$p2_edge + 0.25}] [expr {$p1_y + 13.65}]
 
 # ------------------------------------------------------------------------------
 # Output cascodes M8 (odd columns out, even columns s8)
@@ -225,7 +215,7 @@ gatestrap m8a 1 [expr {[col m8a 0] - 0.3}] [expr {[col m8b 32] + 0.3}]
 
 set vdd_y1 [expr {$p2_y + 7.6}]
 set vdd_y2 [expr {$p1_y - 13.1}]
-r metal2 [expr {-$p2_edge}] $vdd_y1 $p2_edge $vdd_y2
+rect metal2 [expr {-$p2_edge}] $vdd_y1 $p2_edge $vdd_y2
 
 set pb_src_y [expr {$p2_y - 3.3}]
 set cmc_y    [expr {$p2_y - 8.55}]
@@ -245,7 +235,7 @@ foreach half {a b} {
         gatebar $dev -1 0 [expr {$nf - 1}]
         gatevias $dev -1 [span 0 [expr {$nf - 1}]]
         set h [expr {[key $dev pad] / 2.0}]
-        r metal2 [expr {[finger $dev 0] - $h}] [expr {$line - 0.2}] \
+        rect metal2 [expr {[finger $dev 0] - $h}] [expr {$line - 0.2}] \
             [expr {[finger $dev [expr {$nf - 1}]] + $h}] [expr {[padrow $dev -1] + 0.16}]
     }
 
@@ -260,14 +250,14 @@ foreach half {a b} {
     gatebar $dev 1 0 9
     gatebar $dev -1 0 9
     gatevias $dev -1 [span 0 9]
-    r metal2 [expr {[finger $dev 0] - 0.155}] [expr {$pb_src_y - 0.2}] \
+    rect metal2 [expr {[finger $dev 0] - 0.155}] [expr {$pb_src_y - 0.2}] \
         [expr {[finger $dev 9] + 0.155}] [expr {[padrow $dev -1] + 0.16}]
 }
 
 # Gate lines, nested so that no stub crosses a line
-r metal2 -7.9 [expr {$pb_src_y - 0.2}] 7.9 [expr {$pb_src_y + 0.2}]
-r metal2 -17.3 [expr {$cmc_y - 0.2}] 17.3 [expr {$cmc_y + 0.2}]
-r metal2 [expr {-$p2_edge + 0.3}] [expr {$pb_out_y - 0.2}] [expr {$p2_edge - 0.3}] [expr {$pb_out_y + 0.2}]
+rect metal2 -7.9 [expr {$pb_src_y - 0.2}] 7.9 [expr {$pb_src_y + 0.2}]
+rect metal2 -17.3 [expr {$cmc_y - 0.2}] 17.3 [expr {$cmc_y + 0.2}]
+rect metal2 [expr {-$p2_edge + 0.3}] [expr {$pb_out_y - 0.2}] [expr {$p2_edge - 0.3}] [expr {$pb_out_y + 0.2}]
 
 # ------------------------------------------------------------------------------
 # Cascodes M5 (odd columns out, even columns s4)
@@ -281,10 +271,10 @@ foreach half {a b} {
     band $dev -2.9 -1.9 [span 0 20 2]
     gatebar $dev -1 0 19
     gatevias $dev -1 [span 0 19]
-    r metal2 [expr {[finger $dev 0] - 0.23}] [expr {$nb_casc_y - 0.25}] \
+    rect metal2 [expr {[finger $dev 0] - 0.23}] [expr {$nb_casc_y - 0.25}] \
         [expr {[finger $dev 19] + 0.23}] [expr {[padrow $dev -1] + 0.16}]
 }
-r metal2 -30.6 [expr {$nb_casc_y - 0.25}] 30.6 [expr {$nb_casc_y + 0.25}]
+rect metal2 -30.6 [expr {$nb_casc_y - 0.25}] 30.6 [expr {$nb_casc_y + 0.25}]
 
 # ------------------------------------------------------------------------------
 # Input pair M1A/M1B
@@ -322,8 +312,8 @@ gatestrap pair 1 [expr {[finger pair 1] - 0.3}] [expr {[finger pair 32] + 0.3}]
 gatestrap pair -1 [expr {[finger pair 1] - 0.3}] [expr {[finger pair 32] + 0.3}]
 
 # Drain bands out to the d1 drops
-r metal2 -12.45 [expr {$n1_y + 1.5}] [col pair 0] [expr {$n1_y + 2.3}]
-r metal2 [col pair 34] [expr {$n1_y - 2.3}] 12.45 [expr {$n1_y - 1.5}]
+rect metal2 -12.45 [expr {$n1_y + 1.5}] [col pair 0] [expr {$n1_y + 2.3}]
+rect metal2 [col pair 34] [expr {$n1_y - 2.3}] 12.45 [expr {$n1_y - 1.5}]
 
 # ------------------------------------------------------------------------------
 # Mirrors M3/M4
@@ -350,12 +340,12 @@ foreach {half s} {a -1 b 1} {
     set x [expr {$s * 12.2}]
     set y [padrow $dev 1]
     via1 [expr {$x - $s * 0.4 - 0.13}] [expr {$y - 0.13}] [expr {$x - $s * 0.4 + 0.13}] [expr {$y + 0.13}] h
-    r metal2 [expr {$x - $s * 0.7}] [expr {$y - 0.16}] [expr {$x + $s * 0.3}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - $s * 0.7}] [expr {$y - 0.16}] [expr {$x + $s * 0.3}] [expr {$y + 0.16}]
     band $dev 2.0 2.9 $s4_cols
     band $dev -0.35 0.35 $d1_cols
     band $dev -2.9 -2.0 [concat 0 [span 1 31 2] 32]
     set y [key $dev y]
-    r metal2 [expr {[col $dev 0] - 0.2}] [expr {[key $dev ring] - [key $dev hy] - 0.32}] \
+    rect metal2 [expr {[col $dev 0] - 0.2}] [expr {[key $dev ring] - [key $dev hy] - 0.32}] \
         [expr {[col $dev 32] + 0.2}] [expr {$y - 2.0}]
     ringvia $dev -1 [expr {[col $dev 0] + 0.5}] [expr {[col $dev 32] - 0.5}]
 }
@@ -377,7 +367,7 @@ gatevias m0 -1 [span 0 19]
 gatestrap m0 -1 [expr {[finger m0 0] - 0.23}] [expr {[finger m0 19] + 0.23}]
 
 # t0 plate
-r metal2 -4.3 [expr {$n4_y + 0.3}] 4.3 [expr {$n3_y - 0.4}]
+rect metal2 -4.3 [expr {$n4_y + 0.3}] 4.3 [expr {$n3_y - 0.4}]
 
 # ------------------------------------------------------------------------------
 # Supplies
@@ -386,7 +376,7 @@ r metal2 -4.3 [expr {$n4_y + 0.3}] 4.3 [expr {$n3_y - 0.4}]
 # Guard rings that carry no via are joined to the mirror rings in metal1.
 
 foreach s {-1 1} {
-    r metal2 [expr {$s * $edge_x}] $rail_y1 [expr {$s * 9.5}] [expr {$n2_y - 3.9}]
+    rect metal2 [expr {$s * $edge_x}] $rail_y1 [expr {$s * 9.5}] [expr {$n2_y - 3.9}]
     foreach x {29.0 16.0 6.0} {
         set ring_y [expr {$x > 10 ? $n1_y - [key m5a hy] : $n1_y - [key pair hy]}]
         m1link [expr {$s * $x}] [expr {$n2_y + [key mira hy]}] $ring_y
@@ -396,7 +386,7 @@ foreach s {-1 1} {
     m3line [expr {$s * 2.0}] 0.5 [expr {$rail_y1 + 0.05}] [expr {$n4_y - 0.3}] \
         [list [expr {$n4_y - 0.525}] [expr {$rail_y1 + 0.75}]]
 }
-r metal2 [expr {-$edge_x}] $rail_y1 $edge_x $rail_y2
+rect metal2 [expr {-$edge_x}] $rail_y1 $edge_x $rail_y2
 
 # ------------------------------------------------------------------------------
 # Signal drops
