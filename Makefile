@@ -12,7 +12,9 @@ LAYOUTS   := opamp cmfb bias
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER    ?= tt
 
-.PHONY: all netlists logic layouts merged test transfer signoff plots schematic-plots layout-plots crossings clean
+.PHONY: all netlists logic layouts merged test transfer signoff schematic-values datasheet-tables \
+        logic-bench flow model-records transfer-order plots datasheet-plots \
+        schematic-plots layout-plots crossings clean
 
 all: netlists logic layouts merged
 
@@ -90,9 +92,38 @@ transfer: all
 signoff: all
 	signoff run signoff/stage.toml
 
-plots: doc/plots/transfer_tt.png schematic-plots layout-plots
+# The same rows with every block simulated from its schematic, for the
+# datasheet's schematic column: a copy of the configuration with no layout.
+schematic-values: all
+	sed -e '/^layout *=/d' -e '/^extracted *=/d' signoff/stage.toml > build/stage_schematic.toml
+	signoff run build/stage_schematic.toml --only spec
 
-doc/plots/transfer_tt.png: build/signoff/stage.sim.transfer/spec/transfer/tt/post.log scripts/plot_transfer.py
+datasheet-tables:
+	$(PYTHON) scripts/datasheet_tables.py --schematic build/signoff/stage_schematic/spec/values.csv \
+	  --extracted build/signoff/stage/spec/values.csv --output doc/datasheet_tables.rst
+
+logic-bench: logic
+	$(PYTHON) rtl/tb/run_logic.py
+
+flow:
+	flow/run
+
+# ------------------------------------------------------------------------------
+# Model records, outside CI
+# ------------------------------------------------------------------------------
+# The 4096-level transfer and the noise estimate at every corner, from the
+# parameters that the model bench of the last sign-off run wrote.
+
+MODEL_CORNERS    := tt slow fast
+MODEL_PARAMETERS := $(MODEL_CORNERS:%=build/signoff/stage/spec/model/%/model_parameters.json)
+
+model-records:
+	$(PYTHON) model/records.py $(MODEL_PARAMETERS) --plot doc/plots/model_residue_tt.png \
+	  --table doc/model_records_table.rst
+
+plots: doc/plots/transfer_tt.png datasheet-plots schematic-plots layout-plots
+
+doc/plots/transfer_tt.png: build/signoff/stage/spec/transfer/tt/post.log scripts/plot_transfer.py
 	$(PYTHON) scripts/plot_transfer.py $< $@
 
 # ------------------------------------------------------------------------------
@@ -128,6 +159,36 @@ doc/plots/%_layout.png: build/gds/%.gds scripts/plot_layout.py scripts/png_palet
 	@mkdir -p build/plots
 	$(PYTHON_EXE) scripts/plot_layout.py $< build/plots/$*_layout.png
 	$(PYTHON) scripts/png_palette.py build/plots/$*_layout.png $@
+
+# ------------------------------------------------------------------------------
+# Level order, outside CI
+# ------------------------------------------------------------------------------
+# The ascending staircase against the same levels interleaved in sign, whose
+# gain errors differ if a level remembers the one before it.
+
+ORDER_CORNERS ?= tt,slow,fast
+
+transfer-order: all
+	signoff sim benches/records.toml transfer,transfer_interleaved --corner $(ORDER_CORNERS) \
+	  --out build/signoff/records | tee build/transfer-order.log
+
+# ------------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ------------------------------------------------------------------------------
+# Loop gain, bias start-up and threshold spread at every corner, from the run
+# folders of the last sign-off run. The plots are drawn only when every curve
+# of every corner is there.
+
+DATASHEET_RUN   ?= build/signoff/stage/spec
+DATASHEET_PLOTS := loop_gain bias_startup threshold_spread
+
+datasheet-plots:
+	@mkdir -p build/plots doc/plots
+	rm -f $(DATASHEET_PLOTS:%=build/plots/%.png)
+	$(PYTHON) scripts/plot_datasheet.py $(DATASHEET_RUN) --out build/plots
+	for plot in $(DATASHEET_PLOTS); do \
+	  $(PYTHON) scripts/png_palette.py build/plots/$$plot.png doc/plots/$$plot.png || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Crossings, outside CI

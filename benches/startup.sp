@@ -37,6 +37,12 @@ print forced_ua
 * Rail ramp
 tran 2n 6u uic
 let isense = i(vsense)*1e6
+
+* Waveform for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat isense v(vdd)
+
 let final_ua = isense[length(isense)-1]
 print final_ua
 let rail_v = v(vdd)[length(isense)-1]

@@ -240,3 +240,79 @@ now its extraction with the parallel fingers merged into m devices
 the junction areas and perimeters. The loop bench at tt then read 74.73 deg
 and 109.1 MHz against 74.72 deg and 109.2 MHz on the unmerged extraction, in
 about a quarter of the time (signoff/opamp.toml, private runs).
+
+1.22 Model settling from two poles
+----------------------------------
+
+The model's first settling term took two poles placed by the measured loop
+gain, UGF and phase margin, with the output's rate limited to the measured
+slew rate. It read 0.239% at tt against the stage's 0.243%, but 0.334% at
+slow against 0.710%, 0.38 pp apart where model_agreement allows 0.3. At slow
+the loop's gain-bandwidth product rises from 157 MHz at 1 MHz to 179 MHz at
+30 MHz, so pole-zero pairs leave a slow settling tail that two poles cannot
+have, and the stage's transfer at slow with the phases made twice as long read
+0.346%, close to the static error alone. Three models were tried, each on the
+model bench at tt and slow in private run folders (`signoff sim` on a copy of
+the configuration, extracted opamp, CMFB and bias).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Settling term
+     - tt (model / stage)
+     - slow (model / stage)
+     - worst difference
+   * - two poles from T0, UGF and phase margin, slew-limited
+     - 0.239 / 0.243
+     - 0.334 / 0.710
+     - 0.38 pp
+   * - the same with one pole-zero pair fitted to the measured loop below UGF
+     - 0.266 / 0.243
+     - 1.094 / 0.710
+     - 0.38 pp
+   * - the closed loop's step response from the measured loop gain, after slewing
+     - 0.239 / 0.243
+     - 0.672 / 0.710
+     - 0.04 pp
+
+The third is the model. A single fitted pair could not follow a spread of
+pairs between about 0.3 and 30 MHz, while the measured loop gives the tail
+directly (0.42% left at 23 ns at slow).
+
+1.23 Slower selects after the code rule changed
+-----------------------------------------------
+
+The code register first counted a comparator as high from its q rail alone.
+When the code was made to follow the same decided rails as the selects,
+synthesis shared one decision gate a comparator between the code and the
+selects and drove the selects from nor2_1 and and2_0 gates instead of one
+and3b_1 each. The DAC switches then closed later at slow, and the stage's
+gain error at slow rose from 0.624% to 0.710% (model bench, private run),
+within the row's 1.0%. The lpflow cells that synthesis also picked are
+excluded in flow/synth.ys, because the stage has one supply domain.
+
+1.24 Clock-tree buffers ahead of the selects
+--------------------------------------------
+
+The kit's stock flow built a clock tree from the ph2 port that put two levels
+of buffers, about 0.85 ns at slow, ahead of the four select gates, because ph2
+is also their data input. The falling select then missed the 2.0 ns budget
+before ph1 rises by about 0.2 ns. A first set-up allowed 2.5 ns, which would
+have let a select overlap ph1 by 0.1 ns at slow, and was not kept. A hook
+after the clock-tree step (flow/post_cts.tcl) now removes the buffers between
+the port and the select gates, keeps the registers' tree and repairs the
+placement. The select slack at slow became +0.70 ns. A first version of the
+hook called the flow's buffer removal with an empty list, which removes every
+buffer in the design, so the hook now stops when it finds no buffer there.
+
+1.25 Floating plate in the first model fault
+--------------------------------------------
+
+The first planted fault for the model's row left the wire stub of one p-side
+flip capacitor unit out, so that unit's plate floated. With the plate on no
+DC path, the static phase-2 search of the model deck ended with the outputs
+633 mV below vcm and the flip gates unboosted, so the model bench stopped,
+and a bench that stops catches nothing. The slip kept instead places that
+unit at the boost capacitors' size, 9 x 9 um, which the circuit can still
+settle and the model reads from the netlist.

@@ -255,3 +255,98 @@ finding with the failing case, the fix and the run that covers it.
        goes through the logic and the RC filters), and the sample was taken
        at the bottom plate when ph1 fell, so no input reaches a reference.
      - transfer bench at every corner and crossing (function_corners)
+
+3. Third round
+==============
+
+The model, the logic's code rule and the flow of the logic changed the plan
+(the model's settling, the code of an undecided comparator, the select
+budget and the clock tree), so those changes were given to one reviewer with
+only the requirements and the changed plan. The table lists its findings
+with the failing case, the fix and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-24
+     - The model's step response is an integral of Re{H} sin(wt)/w over a
+       table of 50 points a decade. Taken straight on the table points at
+       23 ns it reads 0.58% where the exact answer is 0.30%, and leaving out
+       the band below 10 kHz drops 0.09%.
+     - major
+     - The integral runs on 50001 points spaced evenly in log frequency
+       between the table's ends and adds (2/pi) Si(w0 t) for the band below
+       the table. Against the exact step response of two poles and a
+       pole-zero pair it is within 0.001 percentage points at 21.6 and 23 ns.
+     - tests/test_stage_model.py (doublet and single-pole known answers,
+       garbled loop tables)
+   * - DR-25
+     - The model starts amplification at the ph2 edge, while the DAC and
+       flip switches close later (the select path through the logic, the
+       bootstrap of the flip switch), and the analog benches simulate
+       yosys' mapping of the logic, not the routed netlist that the flow
+       times.
+     - major
+     - Not changed in the model, which stays within 0.3 pp of the stage at
+       every corner (section 5 of the datasheet). The select budget in the
+       flow is the real one, 2.0 ns after each ph2 edge, and the flow's
+       hook keeps the select gates off the clock tree. The difference
+       between the simulated and the routed logic is written down in the
+       datasheet.
+     - model bench at every corner (model_agreement); flow bench
+       (flow_setup_slack)
+   * - DR-26
+     - With one p-side Cf unit floating, the stage's own gain error is about
+       20%, so model_agreement fails whatever the model predicts, and a
+       model that ignored the netlist would still be "caught".
+     - major
+     - The planted fault is aimed at the model's own row
+       (model_gain_error), and its run records the model agreement under
+       the fault, which stays within 0.3 pp because the model reads the
+       capacitor from the netlist. The slip kept is one p-side Cf unit at
+       the boost capacitors' 9 x 9 um: a floating plate left the static
+       phase-2 search without an operating point (design failure 1.25). The
+       capacitor reader has unit tests on a netlist with a unit open and
+       with units of other sizes.
+     - planted fault flip_unit_small; tests/test_model_bench.py
+   * - DR-27
+     - The model settles every level from rest, but slow pole-zero pairs can
+       carry part of the previous level's settling into the next. In a
+       synthetic loop of the same shape the settling error moves by 0.10 pp
+       between a monotonic and an alternating order.
+     - major
+     - The transfer is run outside CI with the same levels interleaved in
+       sign (`make transfer-order`, benches/records.toml) and compared with
+       the ascending staircase at each corner.
+     - make transfer-order (recorded in the datasheet)
+   * - DR-28
+     - A comparator left with both rails high counted as low in the code but
+       opened both reference switches of its half, so for Vin = 125 mV the
+       rebuilt input was 156 mV off.
+     - minor
+     - A comparator counts as high only while q = 1 and qb = 0, and every
+       other state counts as low for the selects and the code alike: selb
+       closes whenever sel does not in ph2. The residue and the code then
+       agree in every state.
+     - logic bench (reference model); planted fault
+       select_ignores_complement
+   * - DR-29
+     - The plan gave the reset release no upper bound before the
+       registering edge.
+     - minor
+     - None needed: the SDC already bounds it to 5 ns to 23 ns after ph1
+       rises (input delay -20 ns and -2 ns against ph2's rise), and the
+       stage bench releases it 10 ns after ph1 rises.
+     - flow bench (flow_setup_slack, flow_hold_slack)
+   * - DR-30
+     - Model agreement had been shown only at tt and slow, while fast has
+       the least output headroom.
+     - minor
+     - The model bench runs at every corner in CI.
+     - model bench at fast (model_agreement)

@@ -16,20 +16,27 @@ module stage_logic (
     output logic [1:0] code
 );
 
-    // Reference switch gates
-    // Both rails of a comparator are tested, so a comparator that is still
-    // undecided (or reset) closes neither reference switch of its half.
-    assign sel1  = ph2 & q1  & ~qb1;
-    assign selb1 = ph2 & qb1 & ~q1;
-    assign sel0  = ph2 & q0  & ~qb0;
-    assign selb0 = ph2 & qb0 & ~q0;
+    // Held decisions
+    // A comparator counts as high only while its rails read q = 1, qb = 0.
+    // Every other state, an undecided one included, is taken as low by the
+    // DAC and by the code alike, so the residue and the code always agree.
+    logic high1, high0;
 
-    // Stage code, q1 + q0
+    assign high1 = q1 & ~qb1;
+    assign high0 = q0 & ~qb0;
+
+    // Reference switch gates, one of each pair closed in ph2
+    assign sel1  = ph2 & high1;
+    assign selb1 = ph2 & ~high1;
+    assign sel0  = ph2 & high0;
+    assign selb0 = ph2 & ~high0;
+
+    // Stage code, comparators decided high
     always_ff @(negedge ph2 or negedge rst_n) begin
         if (!rst_n)
             code <= 2'b00;
         else
-            code <= {q1 & q0, q1 ^ q0};
+            code <= {high1 & high0, high1 ^ high0};
     end
 
 endmodule

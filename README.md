@@ -60,88 +60,71 @@ The stage subcircuit (spice/stage.spice) has the following ports.
 
 ## 2. Results
 
-The table gives each row of the specification, and the project's own rows, at
-the three sign-off corners, in two columns a corner.
+The full characteristics, with the curves, the layouts, the logic, the model
+and the record of the port, are in doc/datasheet.rst. The table gives each
+row of the specification, and the project's own rows, at the three sign-off
+corners, in three columns a corner. It is written by
+scripts/datasheet_tables.py (`make datasheet-tables`) from the values.csv of
+two runs of 2026-12-21.
 
-The schematic (sch) columns come from the schematic netlists with estimated
-wire loads, in the `signoff run -j 4 signoff/stage.toml` of 2026-12-21 made
-before the layouts, while the crossing run shared the machine. The extracted
-(ext) columns come from `signoff run -j 6 signoff/stage.toml` of 2026-12-21 on
-the drawn opamp, CMFB and bias, each simulated from Magic's C-only extraction
-with its parallel fingers merged, while the sampler, comparators and CMFB
-capacitors stay schematic. The threshold rows give mean minus and mean plus
-3 sigma over 30 fixed-seed mismatch samples; they simulate the comparators
-alone and are the same in both runs.
+- ext: `signoff run signoff/stage.toml` on the drawn opamp, CMFB and bias,
+  each simulated from Magic's C-only extraction with its parallel fingers
+  merged, while the sampler, comparators, CMFB capacitors and logic stay
+  schematic. This is the run that CI makes.
+- sch: `make schematic-values`, the same rows with every block from its
+  schematic and no wiring capacitance.
+- model: the model's own figure, from the model bench of the ext run, for the
+  rows that the model predicts (gain error and noise).
 
-| row               | limit           | tt sch   | tt ext   | slow sch | slow ext | fast sch | fast ext |
-|-------------------|-----------------|----------|----------|----------|----------|----------|----------|
-| gain_error        | <= 1.0 %        | 0.234    | 0.243    | 0.567    | 0.624    | 0.246    | 0.252    |
-| function_typical  | <= 5 mV         | 0.55     | 0.57     |          |          |          |          |
-| function_corners  | <= 5 mV         | 0.55     | 0.57     | 1.32     | 1.47     | 0.61     | 0.64     |
-| loop_ugf          | >= 45 MHz       | 115.5    | 107.6    | 94.3     | 83.4     | 151.5    | 143.3    |
-| phase_margin      | >= 55 deg       | 76.0     | 74.5     | 79.5     | 78.3     | 72.7     | 70.9     |
-| threshold_high    | within +/-80 mV | -30.0 / +28.1 | -30.0 / +28.1 | -26.6 / +24.3 | -26.6 / +24.3 | -35.1 / +33.1 | -35.1 / +33.1 |
-| threshold_low     | within +/-80 mV | -22.4 / +20.5 | -22.4 / +20.5 | -20.3 / +19.6 | -20.3 / +19.6 | -26.7 / +23.7 | -26.7 / +23.7 |
-| bias_startup      | <= 2 us         | 0.15     | 0.14     | 0        | 0        | 0.27     | 0.26     |
-| power             | <= 4 mW         | 1.89     | 1.88     |          |          |          |          |
-| cm_phase_margin   | >= 45 deg       | 88.0     | 89.3     | 91.0     | 88.8     | 85.9     | 87.0     |
-| bias_phase_margin | >= 45 deg       | 90.8     | 88.3     | 96.5     | 95.2     | 91.4     | 90.0     |
-| cm_ugf            | >= 25 MHz       | 84.5     | 73.3     | 45.9     | 39.1     | 82.9     | 73.0     |
-| cm_startup        | <= 15 periods   | 2        | 2        | 4        | 6        | 3        | 3        |
-| sampler_stress    | <= 50 mV        | 40.3     | 39.9     | 33.4     | 33.4     | 46.9     | 46.8     |
-| noise (stretch)   | <= 200 uVrms    | 220      | 211      | 187      | 180      | 269      | 258      |
-| model_agreement   | <= 0.3 pp       | not built | not built | not built | not built | not built | not built |
+RESULTS_TABLE
 
-Units are those of the limit column. cm_ugf, cm_startup and sampler_stress
-are rows of the project. cm_startup is the number of periods after a 1 us
-rail ramp until the output common mode stays within 5 mV of vcm, starting
-from empty CMFB capacitors. sampler_stress is the largest gate-source,
-gate-drain or drain-source voltage of any sampler device above the corner
-rail over the full-scale staircase (from the end of the 16-period prelude,
-whose operating point leaves X without a DC path). The noise figure is an
-estimate, because ngspice has no periodic noise analysis: the .noise output
-of the static amplification circuit from 100 kHz to 10 GHz, referred to the
-input by the gain of two, summed in power with the sampled kT/C of 1 pF a
-side. The planted faults were caught in both runs.
-
-Each block's shortest bench was also run outside CI at seven crossings of
-process, rail, temperature and passives (`make crossings`), where every row
-was met on the schematic; doc/crossings.rst gives the figures. The crossings
-were not run again on the drawn blocks.
+Units are those of the limit column. Threshold rows give the mean minus and
+plus 3 sigma of the trip-point error over 30 fixed-seed mismatch samples.
+The logic and flow rows are read once, at tt. model_agreement is the
+difference between the model's gain error and the stage's own on the same
+netlists. cm_ugf, cm_startup, sampler_stress, model_gain_error and
+model_noise are rows of the project. cm_startup is the number of periods
+after a 1 us rail ramp until the output common mode stays within 5 mV of
+vcm, starting from empty CMFB capacitors. sampler_stress is the largest
+gate-source, gate-drain or drain-source voltage of any sampler device above
+the corner rail over the full-scale staircase. The noise figures are
+estimates, because ngspice has no periodic noise analysis, and the noise
+rows are stretch rows, printed and gating nothing.
 
 The drawn blocks are listed in the following table. Each has its own
 configuration, which holds zero DRC errors in the KLayout deck and Magic's
-full rules, an LVS match and one row on the extracted block. Each ended
-SIGNOFF PASS in `signoff run -j 2 signoff/NAME.toml` of 2026-12-21, run beside
-the extracted stage run, and the row figures below come from those runs.
+full rules, an LVS match and one row on the extracted block. RESULTS_BLOCKS
 
 | block | script          | size (um)     | wiring | matching | row on the extracted block (tt / slow / fast) |
 |-------|-----------------|---------------|--------|----------|------------------------------------------------|
-| opamp | layout/opamp.tcl | 91.4 x 81.3  | 1542 fF | input pair common-centroid (ABBA) with dummies, M3:M4 interdigitated 1:2 with dummies, halves mirrored | phase_margin 74.7 / 78.5 / 71.2 deg |
-| cmfb  | layout/cmfb.tcl  | 10.6 x 17.2  | 50 fF | p and n halves mirrored about the centre, clocks on full-width rails | cm_phase_margin 88.4 / 91.1 / 86.4 deg |
-| bias  | layout/bias.tcl  | 55.2 x 48.4  | 226 fF | MN1 and MN2 common-centroid (B B A B B) with dummies, replica devices together | bias_startup 0.14 / 0 / 0.26 us |
+| opamp | layout/opamp.tcl | 91.4 x 81.3  | 1542 fF | input pair common-centroid (ABBA) with dummies, M3:M4 interdigitated 1:2 with dummies, halves mirrored | phase_margin BLOCK_OPAMP deg |
+| cmfb  | layout/cmfb.tcl  | 10.6 x 17.2  | 50 fF | p and n halves mirrored about the centre, clocks on full-width rails | cm_phase_margin BLOCK_CMFB deg |
+| bias  | layout/bias.tcl  | 55.2 x 48.4  | 226 fF | MN1 and MN2 common-centroid (B B A B B) with dummies, replica devices together | bias_startup BLOCK_BIAS us |
 
 Every drawn device keeps its schematic finger width, or for M6 and M8 of the
 opamp a width in the same model bin, because the kit's models are binned by
 finger width (design failure 1.18). The wiring column is Magic's total
-wiring capacitance. The layout fault (tests/faults/mirror_gate_via_missing.patch,
-a via left out between each mirror's gate bar and its d1 stub) fails lvs in
-signoff/opamp.toml. Pictures of the three cells are in doc/plots/*_layout.png.
+wiring capacitance.
 
-.ci/run on a clean clone of a539b4f, alone on 8 cores with an empty HOME,
-exited 0 in 29.9 minutes with the same figures: 69 tests passed, the three
-block configurations ran one after another in about 13 minutes, and the
-stage took 15 minutes for its rows and 5 for its faults. .ci/run now runs the
-three block configurations side by side before the stage.
+The planted faults are each a patch that sign-off applies to a copy of the
+project, and all were caught in the runs above: the two DAC halves on swapped
+selects (function_typical), the flip bootstraps switched on from the input
+bootstraps' net (loop_ugf), one flip capacitor unit at the boost
+capacitors' size (model_gain_error), a via left out of each opamp mirror's gate (lvs, in
+signoff/opamp.toml) and a vrefn select taken from one comparator rail
+(logic_bench). FAULT_MODEL_NOTE
+
+RESULTS_CI
 
 Rows that are not met, and parts of the specification that are not built yet,
-are listed in signoff/pending with their reasons.
+would be listed in signoff/pending with their reasons; it lists none.
 
 ## 3. Use
 
 The tools are the ones installed on the chip machine: ngspice, xschem, Magic,
-Netgen, KLayout, yosys with read_slang, Icarus Verilog, the sky130A PDK under
-`$PDK_ROOT` and the project's sign-off command `signoff`. Python 3 needs numpy, scipy, matplotlib,
+Netgen, KLayout, yosys with read_slang, Icarus Verilog, OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME` (platform sky130hd), the sky130A PDK
+under `$PDK_ROOT` and the project's sign-off command `signoff`. Python 3 needs numpy, scipy, matplotlib,
 pillow and pytest (requirements.txt).
 
 Run the transfer bench at the typical corner, which prints the stage's
@@ -153,6 +136,27 @@ Build everything and run the tests (CI runs this, then `signoff run` on every
 configuration in signoff/):
 
     make test
+
+Run the logic's bench and reset test on the RTL and the synthesised netlist,
+and the kit's OpenROAD flow on the logic, each printing its figures:
+
+    make logic-bench
+    make flow
+
+After a sign-off run of signoff/stage.toml, the model's 4096-level transfer
+and noise records (doc/model_records_table.rst and the residue plot), the
+datasheet's curves from that run's folders, the schematic run and the
+datasheet's tables:
+
+    make model-records
+    make datasheet-plots
+    make schematic-values
+    make datasheet-tables
+
+Run the transfer with its levels interleaved in sign beside the ascending
+staircase, which shows whether a level remembers the one before it:
+
+    make transfer-order
 
 Run each block's shortest bench at the crossings of process, rail,
 temperature and passives (outside CI, about half an hour on 8 cores), which
@@ -179,9 +183,12 @@ signoff/pending the verdict is SIGNOFF OPEN.
 
 | document                 | content |
 |--------------------------|---------|
+| doc/datasheet.rst        | the stage's datasheet: function, ports, conditions, characteristics, curves, layout, logic, model, port record |
 | doc/design_review.rst    | review findings, their fixes and the run that covers each |
 | doc/design_failures.rst  | design failures met, with cause and fix |
 | doc/crossings.rst        | block benches at the crossing corners, schematic, `make crossings` |
-| doc/plots/transfer_tt.png | residue against input at tt, schematic, transfer bench |
+| doc/plots/transfer_tt.png | residue against input at tt, extracted run, transfer bench |
+| doc/plots/loop_gain.png, bias_startup.png, threshold_spread.png | datasheet curves from the extracted run, `make datasheet-plots` |
+| doc/plots/model_residue_tt.png | model residue over 4096 levels at tt, `make model-records` |
 | doc/plots/*_sch.png      | leaf schematics, rendered by `make schematic-plots` |
 | doc/plots/*_layout.png   | drawn opamp, CMFB and bias, rendered by `make layout-plots` |
