@@ -169,7 +169,7 @@ doc/plots/%_layout.png: build/gds/%.gds scripts/plot_layout.py scripts/png_palet
 ORDER_CORNERS ?= tt,slow,fast
 
 transfer-order: all
-	signoff sim benches/records.toml transfer,transfer_interleaved --corner $(ORDER_CORNERS) \
+	signoff sim benches/records.toml transfer transfer_interleaved --corner $(ORDER_CORNERS) \
 	  --out build/signoff/records | tee build/transfer-order.log
 
 # ------------------------------------------------------------------------------

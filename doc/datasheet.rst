@@ -205,13 +205,13 @@ was met there. The crossings were not run again on the drawn blocks.
 =============================
 
 Every row of the specification and of the project is given at every corner
-in three columns. The extracted column comes from `signoff run -j 7
-signoff/stage.toml` of 2026-12-21, in which the opamp, CMFB and bias are
+in three columns. The extracted column comes from `signoff run -j 4
+signoff/stage.toml` of 2026-12-21 (SIGNOFF PASS), in which the opamp, CMFB and bias are
 simulated from Magic's C-only extraction of their layouts with parallel
 fingers merged, while the sampler, comparators, CMFB capacitors and logic stay
 schematic. The schematic column comes from `make schematic-values` of
-2026-12-21, the same rows with every block from its schematic and no wiring
-capacitance. The model column holds the model's own figure (section 9) from
+2026-12-21 (`signoff run -j 5 --only spec`, every row met), the same rows
+with every block from its schematic and no wiring capacitance. The model column holds the model's own figure (section 9) from
 the model bench of the extracted run, for the rows that the model predicts.
 The threshold rows give the mean minus and plus 3 sigma of the trip-point
 error over 30 fixed-seed mismatch samples, and the logic and flow rows are
@@ -378,7 +378,12 @@ The clock-tree step of the stock flow puts two levels of buffers between the
 ph2 port and the select gates, about 0.85 ns at the slow corner, which the
 2.0 ns select budget cannot carry. A hook after that step (flow/post_cts.tcl)
 removes those buffers, so the gates take ph2 from the port, and repairs and
-legalises the placement. The two code registers keep their own tree.
+legalises the placement. The two code registers keep their own tree. The
+routed block has no routing, DRC or antenna violation, and its worst slack
+is +0.51 ns for setup (sel0 at slow) and +0.27 ns for hold (the code outputs
+at fast), in the extracted run. The analog benches simulate yosys' own
+mapping of the RTL (flow/synth.ys), which has no clock tree and no repair
+buffers, not the routed netlist.
 
 9. Error and Noise Model
 ========================
@@ -425,6 +430,11 @@ of a 4096-level transfer, and the noise estimate against the stretch row.
 
 .. include:: model_records_table.rst
 
+The model starts the amplification at the ph2 edge from a reset output. It
+leaves out the delay of the select path and of the flip switch's bootstrap
+(about 3 ns at slow), and the part of the previous residue that the output
+still holds when ph2 starts (section 12).
+
 10. Port Record
 ===============
 
@@ -465,12 +475,13 @@ Constant-gm core with its replica loop
 
 Grounded-source comparator devices
     The paper's comparators take the input through resistors into the
-    current mirrors. Resistors on the residue node of this stage's
-    predecessor would have to be 2 MOhm or more a side. Tailed pairs were
-    the first choice, but a fully steered tailed pair at slow compares two
-    tail currents rather than two voltages. Each comparator uses grounded-source
-    nfet_01v8_lvt devices on inp, inn and both ladder taps without a tail,
-    weighing I(inp) + I(tap low) against I(inn) + I(tap high).
+    current mirrors. Such resistors load the residue node that drives the
+    stage, and would have to be 2 MOhm or more a side to cost less than
+    0.06% of gain. Tailed pairs were tried first, but a fully steered tailed
+    pair at slow compares two tail currents rather than two voltages. Each
+    comparator uses grounded-source nfet_01v8_lvt devices on inp, inn and
+    both ladder taps without a tail, weighing I(inp) + I(tap low) against
+    I(inn) + I(tap high).
 
 Common-mode levels
     vcm = 0.675 V keeps the output swing of plus and minus 0.25 V a side
@@ -483,9 +494,10 @@ Common-mode levels
 
 CI (.ci/run) builds the netlists, the logic and the layouts from source, runs
 the project's tests, and runs `signoff run` on signoff/opamp.toml,
-signoff/cmfb.toml, signoff/bias.toml and signoff/stage.toml. The planted
-faults, each a patch applied to a copy of the project, are listed in the
-following table with the check that catches each.
+signoff/cmfb.toml, signoff/bias.toml and signoff/stage.toml. The stage run of
+section 5 ended SIGNOFF PASS, with every row met and every fault caught. The
+planted faults, each a patch applied to a copy of the project, are listed in
+the following table with the check that catches each.
 
 .. list-table::
    :header-rows: 1
@@ -510,3 +522,35 @@ following table with the check that catches each.
    * - tests/faults/select_ignores_complement.patch
      - the vrefn select of comparator 1 taken from one rail
      - logic_bench
+
+Under the small flip unit the model reads 4.35%, 3.92% and 4.39% at tt, slow
+and fast and the stage's own transfer 4.38%, 3.91% and 4.41%, so the model
+follows the netlist and the fault is caught on the model's own row. The logic
+fault gives 592 mismatches over the RTL and the netlist.
+
+12. Limitations
+===============
+
+The findings below are open, and each is written down in
+doc/design_failures.rst or signoff/pending.
+
+Level memory at slow
+    The transfer bench steps its levels upward. With the same 25 levels
+    interleaved in sign (`make transfer-order`, extracted, 2026-12-21) the gain
+    error reads 0.243%, 1.023% and 0.253% at tt, slow and fast, against
+    0.243%, 0.719% and 0.252% in ascending order. At slow the output still
+    holds up to 0.17 V of the previous residue when ph2 starts, and the loop's
+    slow pole-zero pairs carry it into the next residue, so for that input the
+    stage misses the 1.0% limit at slow. Wider output reset switches reached
+    0.951% and were not kept (design failure 1.26).
+
+Noise
+    The noise rows are stretch rows and estimates. The noise bench reads
+    211, 180 and 258 uVrms and the model 190, 165 and 230 uVrms at tt, slow and
+    fast, against 200 uVrms.
+
+Checks not made
+    The crossings were run on the schematic before the layouts and not again.
+    Antenna, density, wire resistance and current density of the analog
+    layouts are not checked. The sampler, comparators and CMFB capacitors are
+    not drawn.

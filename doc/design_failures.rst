@@ -289,7 +289,9 @@ synthesis shared one decision gate a comparator between the code and the
 selects and drove the selects from nor2_1 and and2_0 gates instead of one
 and3b_1 each. The DAC switches then closed later at slow, and the stage's
 gain error at slow rose from 0.624% to 0.710% (model bench, private run),
-within the row's 1.0%. The lpflow cells that synthesis also picked are
+within the row's 1.0%. With the final rule, in which every state other than
+q = 1, qb = 0 counts as low (DR-28), the selects come from nor2_1 and and2_0
+gates behind one nand2b_1 a comparator, and the sign-off run reads 0.719%. The lpflow cells that synthesis also picked are
 excluded in flow/synth.ys, because the stage has one supply domain.
 
 1.24 Clock-tree buffers ahead of the selects
@@ -302,7 +304,7 @@ before ph1 rises by about 0.2 ns. A first set-up allowed 2.5 ns, which would
 have let a select overlap ph1 by 0.1 ns at slow, and was not kept. A hook
 after the clock-tree step (flow/post_cts.tcl) now removes the buffers between
 the port and the select gates, keeps the registers' tree and repairs the
-placement. The select slack at slow became +0.70 ns. A first version of the
+placement. The worst select slack at slow became +0.51 ns. A first version of the
 hook called the flow's buffer removal with an empty list, which removes every
 buffer in the design, so the hook now stops when it finds no buffer there.
 
@@ -316,3 +318,27 @@ DC path, the static phase-2 search of the model deck ended with the outputs
 and a bench that stops catches nothing. The slip kept instead places that
 unit at the boost capacitors' size, 9 x 9 um, which the circuit can still
 settle and the model reads from the netlist.
+
+1.26 Level memory at slow (open)
+--------------------------------
+
+The transfer bench steps its 25 levels upward, so each residue starts close
+to the one before. With the same levels interleaved in sign (`make
+transfer-order`, extracted opamp, CMFB and bias, 2026-12-21) the gain error
+reads 0.243%, 1.023% and 0.253% at tt, slow and fast, against 0.243%, 0.719%
+and 0.252% in ascending order, so at slow the stage misses the 1.0% limit for
+that input. At slow the output is kicked in ph1 and relaxes with about 8 ns,
+so ph2 starts from up to 0.17 V of the previous residue with its sign
+reversed, and the loop's slow pole-zero pairs (section 1.22) carry that start
+into the settled residue. At tt the output is back at vcm 12 ns into ph1.
+
+Two repairs were tried on the whole stage at slow in private runs (`signoff
+sim` of both orders with a modified sampler netlist). Output reset switches
+four times wider (NMOS 8 um, PMOS 16 um) gave 0.951% interleaved and 0.732%
+ascending, but raised the output common mode left at the end of the transfer
+prelude at tt from 3.2 mV to 4.1 mV against the bench's 5 mV, and the PMOS
+gates load ph1_b, the net that sequences the bottom-plate switches. The NMOS
+alone four times wider gave 0.975% and the same 4.1 mV. Neither was kept: the
+start is set by the amplifier's own relaxation in ph1, not by the reset
+switches alone, and the repair belongs with the loop's pole-zero pairs in the
+opamp. The finding stands in signoff/pending.

@@ -221,7 +221,7 @@ finding with the failing case, the fix and the run that covers it.
      - minor
      - Redrawn with wires, in signal-flow order, with titled groups and
        mirrored halves; each netlist proven unchanged with netgen.
-     - netgen runs recorded with the work; doc/plots/*_sch.png
+     - netgen runs recorded with the work; ``doc/plots/*_sch.png``
    * - DR-21
      - The reviewer modelled one half of the stage and found that the four
        times wider CMFB refresh gates, opening 0.3 to 0.6 ns before the next
@@ -322,9 +322,12 @@ with the failing case, the fix and the run that covers each.
        between a monotonic and an alternating order.
      - major
      - The transfer is run outside CI with the same levels interleaved in
-       sign (`make transfer-order`, benches/records.toml) and compared with
-       the ascending staircase at each corner.
-     - make transfer-order (recorded in the datasheet)
+       sign (`make transfer-order`, benches/records.toml). It confirmed the
+       case on the stage itself: at slow the gain error reads 1.023%
+       interleaved against 0.719% ascending, over the 1.0% limit. Not
+       repaired yet (design failure 1.26); the finding stands in
+       signoff/pending.
+     - make transfer-order (recorded in design failure 1.26)
    * - DR-28
      - A comparator left with both rails high counted as low in the code but
        opened both reference switches of its half, so for Vin = 125 mV the

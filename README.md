@@ -76,7 +76,29 @@ two runs of 2026-12-21.
 - model: the model's own figure, from the model bench of the ext run, for the
   rows that the model predicts (gain error and noise).
 
-RESULTS_TABLE
+| row | limit | tt sch | tt ext | tt model | slow sch | slow ext | slow model | fast sch | fast ext | fast model |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain_error | <= 1 % | 0.2345 | 0.243 | 0.2385 | 0.6547 | 0.7186 | 0.6715 | 0.2464 | 0.2524 | 0.2407 |
+| loop_ugf | >= 45 MHz | 115.7 | 107.6 |  | 94.36 | 83.42 |  | 151.7 | 143.3 |  |
+| phase_margin | >= 55 deg | 76.01 | 74.5 |  | 79.58 | 78.33 |  | 72.74 | 70.93 |  |
+| threshold_high | >= -80 and <= 80 mV | -30.05 / 28.07 | -30.05 / 28.07 |  | -26.59 / 24.3 | -26.59 / 24.3 |  | -35.14 / 33.11 | -35.14 / 33.11 |  |
+| threshold_low | >= -80 and <= 80 mV | -22.38 / 20.45 | -22.38 / 20.45 |  | -20.34 / 19.61 | -20.34 / 19.61 |  | -26.72 / 23.7 | -26.72 / 23.7 |  |
+| bias_startup | <= 2 us | 0.1475 | 0.1409 |  | 0 | 0 |  | 0.2686 | 0.2616 |  |
+| power | <= 4 mW | 1.889 | 1.884 |  |  |  |  |  |  |  |
+| model_agreement | <= 0.3 pp | 0.0038 | 0.0044 |  | 0.0413 | 0.0472 |  | 0.0103 | 0.0116 |  |
+| function_typical | <= 5 mV | 0.551 | 0.571 |  |  |  |  |  |  |  |
+| function_corners | <= 5 mV | 0.551 | 0.571 |  | 1.288 | 1.434 |  | 0.651 | 0.639 |  |
+| cm_phase_margin | >= 45 deg | 87.94 | 89.28 |  | 91.07 | 88.8 |  | 85.91 | 87.04 |  |
+| bias_phase_margin | >= 45 deg | 90.99 | 88.32 |  | 96.68 | 95.2 |  | 91.5 | 89.99 |  |
+| logic_bench | <= 0 | 0 | 0 |  |  |  |  |  |  |  |
+| logic_reset | <= 0 | 0 | 0 |  |  |  |  |  |  |  |
+| flow_violations | <= 0 | 0 | 0 |  |  |  |  |  |  |  |
+| flow_setup_slack | >= 0 ns | 0.51 | 0.51 |  |  |  |  |  |  |  |
+| flow_hold_slack | >= 0 ns | 0.267 | 0.267 |  |  |  |  |  |  |  |
+| noise (stretch) | <= 200 uVrms | 219.7 | 211.4 | 189.6 | 187.5 | 179.9 | 165 | 269.4 | 258.1 | 229.8 |
+| cm_startup | <= 15 periods | 2 | 2 |  | 4 | 6 |  | 3 | 3 |  |
+| cm_ugf | >= 25 MHz | 85.03 | 73.26 |  | 46.52 | 39.08 |  | 83.33 | 73.02 |  |
+| sampler_stress | <= 50 mV | 40.21 | 39.71 |  | 33.39 | 33.44 |  | 46.5 | 46.86 |  |
 
 Units are those of the limit column. Threshold rows give the mean minus and
 plus 3 sigma of the trip-point error over 30 fixed-seed mismatch samples.
@@ -93,13 +115,15 @@ rows are stretch rows, printed and gating nothing.
 
 The drawn blocks are listed in the following table. Each has its own
 configuration, which holds zero DRC errors in the KLayout deck and Magic's
-full rules, an LVS match and one row on the extracted block. RESULTS_BLOCKS
+full rules, an LVS match and one row on the extracted block, and CI runs
+them beside the stage. Their figures are those of the block runs of
+2026-12-21, and the blocks have not changed since.
 
 | block | script          | size (um)     | wiring | matching | row on the extracted block (tt / slow / fast) |
 |-------|-----------------|---------------|--------|----------|------------------------------------------------|
-| opamp | layout/opamp.tcl | 91.4 x 81.3  | 1542 fF | input pair common-centroid (ABBA) with dummies, M3:M4 interdigitated 1:2 with dummies, halves mirrored | phase_margin BLOCK_OPAMP deg |
-| cmfb  | layout/cmfb.tcl  | 10.6 x 17.2  | 50 fF | p and n halves mirrored about the centre, clocks on full-width rails | cm_phase_margin BLOCK_CMFB deg |
-| bias  | layout/bias.tcl  | 55.2 x 48.4  | 226 fF | MN1 and MN2 common-centroid (B B A B B) with dummies, replica devices together | bias_startup BLOCK_BIAS us |
+| opamp | layout/opamp.tcl | 91.4 x 81.3  | 1542 fF | input pair common-centroid (ABBA) with dummies, M3:M4 interdigitated 1:2 with dummies, halves mirrored | phase_margin 74.7 / 78.5 / 71.2 deg |
+| cmfb  | layout/cmfb.tcl  | 10.6 x 17.2  | 50 fF | p and n halves mirrored about the centre, clocks on full-width rails | cm_phase_margin 88.4 / 91.1 / 86.4 deg |
+| bias  | layout/bias.tcl  | 55.2 x 48.4  | 226 fF | MN1 and MN2 common-centroid (B B A B B) with dummies, replica devices together | bias_startup 0.14 / 0 / 0.26 us |
 
 Every drawn device keeps its schematic finger width, or for M6 and M8 of the
 opamp a width in the same model bin, because the kit's models are binned by
@@ -112,12 +136,18 @@ selects (function_typical), the flip bootstraps switched on from the input
 bootstraps' net (loop_ugf), one flip capacitor unit at the boost
 capacitors' size (model_gain_error), a via left out of each opamp mirror's gate (lvs, in
 signoff/opamp.toml) and a vrefn select taken from one comparator rail
-(logic_bench). FAULT_MODEL_NOTE
+(logic_bench). Under the small flip unit the model reads 4.35%, 3.92% and
+4.39% at tt, slow and fast and the stage 4.38%, 3.91% and 4.41%, so the
+model follows the netlist (0.03, 0.01 and 0.02 pp apart) and the fault is
+caught on the model's own row.
 
-RESULTS_CI
-
-Rows that are not met, and parts of the specification that are not built yet,
-would be listed in signoff/pending with their reasons; it lists none.
+Every row of the specification is met at every corner on its bench, and every
+part is built. One finding of the project stands open in signoff/pending:
+with the 25 levels interleaved in sign (`make transfer-order`, extracted,
+2026-12-21) the gain error at slow reads 1.023% against 0.719% in ascending
+order and the 1.0% limit, because the output still holds part of the
+previous residue when ph2 starts (design failure 1.26). The noise rows are
+stretch rows and miss 200 uVrms at tt and fast on the noise bench.
 
 ## 3. Use
 
