@@ -141,6 +141,17 @@ signoff/opamp.toml) and a vrefn select taken from one comparator rail
 model follows the netlist (0.03, 0.01 and 0.02 pp apart) and the fault is
 caught on the model's own row.
 
+.ci/run on a clean clone of f1c1ff7, with shared/ beside it, an empty HOME
+and CI=true, alone on 8 cores, exited 0 in 37.1 minutes: 170 tests passed,
+signoff/stage.toml ended SIGNOFF PASS (rows 24.1 minutes with the three block
+configurations running beside it, faults 12.5 minutes), and opamp, cmfb and
+bias each ended SIGNOFF PASS, the layout fault caught. Its values.csv is
+identical to the ext run above. That is over CI's 30-minute aim, because the
+model bench runs the loop bench's DC search and the stage's transfer at each
+corner, about 8 minutes a corner, and the model fault runs its three corners
+one after another. The final commit differs from f1c1ff7 only in this
+paragraph.
+
 Every row of the specification is met at every corner on its bench, and every
 part is built. One finding of the project stands open in signoff/pending:
 with the 25 levels interleaved in sign (`make transfer-order`, extracted,
