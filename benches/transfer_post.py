@@ -128,6 +128,13 @@ def power_mw(record, start, stop, vdd):
     return -float(np.mean(record["ivdd"][inside])) * vdd * 1e3
 
 
+def check_prelude(settle):
+    """Refuses a record whose output common mode ends the prelude off vcm."""
+    if abs(settle[-1]) > CM_LIMIT:
+        raise RecordError(f"output common mode {settle[-1] * 1e3:.2f} mV from vcm "
+                          "at the end of the prelude")
+
+
 def prelude_cm(record, period, prelude):
     settle = []
     for cycle in range(prelude):
@@ -191,9 +198,7 @@ def main(argv=None):
             print(f"prelude {cycle:3d} {error * 1e3:9.3f}")
         for row in rows:
             print(f"level {row['vin'] * 1e3:9.3f} {row['d']:+d} {row['vres'] * 1e3:9.3f}")
-        if abs(settle[-1]) > CM_LIMIT:
-            raise RecordError(f"output common mode {settle[-1] * 1e3:.2f} mV from vcm "
-                              "at the end of the prelude")
+        check_prelude(settle)
         gain = gain_error_pct(rows)
         error = input_error_mv(rows)
         power = power_mw(record, arguments.prelude * arguments.period,

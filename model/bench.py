@@ -455,10 +455,7 @@ def main():
         # the stage's own transfer
         transfer.finish()
         record = transfer_post.read_record(os.path.join(folder, "transfer.dat"))
-        settle = transfer_post.prelude_cm(record, PERIOD, PRELUDE)
-        if abs(settle[-1]) > transfer_post.CM_LIMIT:
-            raise BenchError(f"stage output common mode {settle[-1] * 1e3:.2f} mV from vcm "
-                             "at the end of the prelude")
+        transfer_post.check_prelude(transfer_post.prelude_cm(record, PERIOD, PRELUDE))
         rows = transfer_post.levels(record, PERIOD, PRELUDE, LEVELS, float(env["vdd"]))
         stage_error = transfer_post.gain_error_pct(rows)
         model_rows = stage_model.transfer([row["vin"] for row in rows], parameters)

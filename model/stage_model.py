@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # ==============================================================================
 # stage_model.py              Residue error and noise model of the stage
 # ==============================================================================
@@ -14,7 +13,6 @@ phase 1 plus the amplifier's noise integrated over the closed loop's noise
 bandwidth.
 """
 
-import argparse
 import json
 import math
 import os
@@ -233,11 +231,6 @@ def settling_error(targets, parameters):
     return np.sign(targets) * remaining * (1 - settled)
 
 
-def residue(vin, d, parameters):
-    static = static_residue(vin, d, parameters)
-    return static - float(settling_error(static, parameters)[0])
-
-
 # ------------------------------------------------------------------------------
 # Transfer and gain error
 # ------------------------------------------------------------------------------
@@ -252,12 +245,12 @@ def decision(vin, vref):
 
 
 def transfer(levels, parameters):
-    rows = []
-    for vin in levels:
-        d = decision(vin, parameters["vref_v"])
-        rows.append({"vin": vin, "d": d, "vres": residue(vin, d, parameters),
-                     "vref": parameters["vref_v"]})
-    return rows
+    """Settled residue of each level, its static residue less its settling error."""
+    decisions = [decision(vin, parameters["vref_v"]) for vin in levels]
+    static = [static_residue(vin, d, parameters) for vin, d in zip(levels, decisions)]
+    errors = settling_error(static, parameters)
+    return [{"vin": vin, "d": d, "vres": value - error, "vref": parameters["vref_v"]}
+            for vin, d, value, error in zip(levels, decisions, static, errors)]
 
 
 def gain_error_pct(rows):
@@ -307,33 +300,3 @@ def uniform_levels(count, vref):
     """count input levels evenly across full scale, ends half a step inside."""
     step = vref * 2.0 / count
     return [-vref + step * (index + 0.5) for index in range(count)]
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("parameters", nargs="+", help="model_parameters.json of a corner")
-    parser.add_argument("--levels", type=int, default=0,
-                        help="also run a uniform transfer of this many levels")
-    parser.add_argument("--record", help="write the transfer (vin, d, vres) here")
-    arguments = parser.parse_args(argv)
-    try:
-        for path in arguments.parameters:
-            parameters = load_parameters(path)
-            name = parameters.get("corner", os.path.basename(os.path.dirname(path)))
-            print(f"{name}: noise_uvrms = {input_noise_vrms(parameters) * 1e6:.1f}")
-            if arguments.levels:
-                rows = transfer(uniform_levels(arguments.levels, parameters["vref_v"]), parameters)
-                print(f"{name}: gain_error_pct = {gain_error_pct(rows):.4f}")
-                if arguments.record:
-                    with open(arguments.record, "w") as handle:
-                        handle.write("vin d vres\n")
-                        for row in rows:
-                            handle.write(f"{row['vin']:.9f} {row['d']:+d} {row['vres']:.9f}\n")
-    except ModelError as error:
-        print(f"stage_model: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
