@@ -545,9 +545,9 @@ Level memory at slow
     0.951% and were not kept (design failure 1.26).
 
 Noise
-    The noise rows are stretch rows and estimates. The noise bench reads
-    211, 180 and 258 uVrms and the model 190, 165 and 230 uVrms at tt, slow and
-    fast, against 200 uVrms.
+    The noise rows are stretch rows and estimates. In the extracted run of
+    section 5 the noise bench reads 211, 180 and 258 uVrms and the model 190,
+    165 and 230 uVrms at tt, slow and fast, against 200 uVrms.
 
 Checks not made
     The crossings were run on the schematic before the layouts and not again.

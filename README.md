@@ -149,8 +149,10 @@ bias each ended SIGNOFF PASS, the layout fault caught. Its values.csv is
 identical to the ext run above. That is over CI's 30-minute aim, because the
 model bench runs the loop bench's DC search and the stage's transfer at each
 corner, about 8 minutes a corner, and the model fault runs its three corners
-one after another. The final commit differs from f1c1ff7 only in this
-paragraph.
+one after another. The commits after f1c1ff7 change this paragraph and the
+datasheet's wording, and move code within the model without changing a
+figure (the model's 25-level and 4096-level figures were recomputed from the
+run's parameter files and are equal).
 
 Every row of the specification is met at every corner on its bench, and every
 part is built. One finding of the project stands open in signoff/pending:
