@@ -13,7 +13,7 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER    ?= tt
 
 .PHONY: all netlists logic layouts merged test transfer signoff schematic-values datasheet-tables \
-        logic-bench flow model-records transfer-order plots datasheet-plots \
+        logic-bench flow model-records plots datasheet-plots \
         schematic-plots layout-plots crossings clean
 
 all: netlists logic layouts merged
@@ -159,18 +159,6 @@ doc/plots/%_layout.png: build/gds/%.gds scripts/plot_layout.py scripts/png_palet
 	@mkdir -p build/plots
 	$(PYTHON_EXE) scripts/plot_layout.py $< build/plots/$*_layout.png
 	$(PYTHON) scripts/png_palette.py build/plots/$*_layout.png $@
-
-# ------------------------------------------------------------------------------
-# Level order, outside CI
-# ------------------------------------------------------------------------------
-# The ascending staircase against the same levels interleaved in sign, whose
-# gain errors differ if a level remembers the one before it.
-
-ORDER_CORNERS ?= tt,slow,fast
-
-transfer-order: all
-	signoff sim benches/records.toml transfer transfer_interleaved --corner $(ORDER_CORNERS) \
-	  --out build/signoff/records | tee build/transfer-order.log
 
 # ------------------------------------------------------------------------------
 # Datasheet plots, outside CI

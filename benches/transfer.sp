@@ -17,7 +17,7 @@
 .control
 set num_threads=1
 save vdiff voutp voutn vcm vrefp vrefn code1 code0 vdd#branch
-tran 0.25n 2.1u
+tran 0.25n 4.35u
 linearize vdiff voutp voutn vcm vrefp vrefn code1 code0 vdd#branch
 let vin = v(vdiff)
 let vres = v(voutp) - v(voutn)

@@ -27,6 +27,14 @@ RESIDUE_AT = 47.5e-9    # just before ph2 falls
 CODE_AT = 10e-9         # in the next period's ph1, after ph2 fall registered it
 CM_LIMIT = 5e-3
 
+# ------------------------------------------------------------------------------
+# Memory block
+# ------------------------------------------------------------------------------
+# A level of the memory block that follows one of these inputs is a test of
+# that predecessor class.
+PREDECESSORS = {"low": -0.48, "zero": 0.0, "high": 0.48}
+LEVEL_TOLERANCE = 1e-3
+
 
 class RecordError(Exception):
     pass
@@ -162,6 +170,60 @@ def gain_error_pct(rows, minimum_levels=3):
     return worst
 
 
+def memory_classes(rows, first):
+    """Test rows of the memory block by predecessor class.
+
+    rows holds every level in order and the memory block starts at index
+    first. Each class must hold the same test levels, each exactly once.
+    """
+    if not 0 < first < len(rows):
+        raise RecordError(f"no memory block after level {first}")
+    classes = {name: [] for name in PREDECESSORS}
+    for index in range(first, len(rows)):
+        before = rows[index - 1]["vin"]
+        for name, level in PREDECESSORS.items():
+            if abs(before - level) < LEVEL_TOLERANCE:
+                classes[name].append(rows[index])
+    expected = None
+    for name, group in classes.items():
+        found = sorted(round(row["vin"] * 1e3) for row in group)
+        if not found:
+            raise RecordError(f"no test level follows the {name} predecessor")
+        if len(set(found)) != len(found):
+            raise RecordError(f"a test level follows the {name} predecessor twice")
+        if expected is None:
+            expected = found
+        elif found != expected:
+            raise RecordError(f"the {name} predecessor precedes other test levels")
+    return classes
+
+
+def residue_memory_mv(classes):
+    """Largest spread of one test level's residue over its predecessor classes."""
+    by_level = {}
+    for group in classes.values():
+        for row in group:
+            by_level.setdefault(round(row["vin"] * 1e3), []).append(row["vres"])
+    return max(max(values) - min(values) for values in by_level.values()) * 1e3
+
+
+def transfer_figures(rows, ascending):
+    """Gain error of the ascending block and of each predecessor class, the
+    worst of them, the residue memory and the worst input error.
+
+    rows holds the ascending block (its first ascending rows) and then the
+    memory block.
+    """
+    classes = memory_classes(rows, ascending)
+    found = {"gain_error_ascending_pct": gain_error_pct(rows[:ascending])}
+    for name, group in classes.items():
+        found[f"gain_error_after_{name}_pct"] = gain_error_pct(group)
+    found["gain_error_pct"] = max(found.values())
+    found["residue_memory_mv"] = residue_memory_mv(classes)
+    found["input_error_mv"] = input_error_mv(rows)
+    return found
+
+
 def input_error_mv(rows):
     worst = 0.0
     for row in rows:
@@ -181,7 +243,10 @@ def main(argv=None):
     parser.add_argument("--record", default=None)
     parser.add_argument("--period", type=float, default=50e-9)
     parser.add_argument("--prelude", type=int, required=True)
-    parser.add_argument("--levels", type=int, required=True)
+    parser.add_argument("--levels", type=int, required=True,
+                        help="levels of the ascending block")
+    parser.add_argument("--memory", type=int, required=True,
+                        help="levels of the memory block that follows it")
     parser.add_argument("--vdd", type=float, default=None)
     arguments = parser.parse_args(argv)
 
@@ -193,23 +258,24 @@ def main(argv=None):
     try:
         record = read_record(run_file(arguments.record, "transfer.dat"))
         settle = prelude_cm(record, arguments.period, arguments.prelude)
-        rows = levels(record, arguments.period, arguments.prelude, arguments.levels, vdd)
+        count = arguments.levels + arguments.memory
+        rows = levels(record, arguments.period, arguments.prelude, count, vdd)
         for cycle, error in enumerate(settle):
             print(f"prelude {cycle:3d} {error * 1e3:9.3f}")
-        for row in rows:
-            print(f"level {row['vin'] * 1e3:9.3f} {row['d']:+d} {row['vres'] * 1e3:9.3f}")
+        for index, row in enumerate(rows):
+            block = "level" if index < arguments.levels else "memory"
+            print(f"{block} {row['vin'] * 1e3:9.3f} {row['d']:+d} {row['vres'] * 1e3:9.3f}")
         check_prelude(settle)
-        gain = gain_error_pct(rows)
-        error = input_error_mv(rows)
+        found = transfer_figures(rows, arguments.levels)
         power = power_mw(record, arguments.prelude * arguments.period,
-                         (arguments.prelude + arguments.levels) * arguments.period, vdd)
+                         (arguments.prelude + count) * arguments.period, vdd)
     except RecordError as error:
         print(f"transfer_post: {error}", file=sys.stderr)
         return 1
 
     print(f"cm_error_mv = {abs(settle[-1]) * 1e3:.3f}")
-    print(f"gain_error_pct = {gain:.4f}")
-    print(f"input_error_mv = {error:.3f}")
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}")
     print(f"power_mw = {power:.4f}")
     return 0
 

@@ -168,7 +168,8 @@ sampler and comparator pair clocked in antiphase.
      - 0.675 V, 1.00 V
      - 50 ohm each
    * - Load
-     - next stage's sampler and comparators
+     - next stage's sampler, comparators and logic, its DAC driven from its
+       own decision
      - in antiphase
 
 The sign-off corners are given in the following table.
@@ -409,10 +410,12 @@ response over the amplification time, which is half the period less the 2 ns
 non-overlap (23 ns). The step response is taken from the measured loop gain
 itself, as s(t) = (2/pi) times the integral of Re{H(w)} sin(wt)/w over w,
 with H = T/(1 + T) normalised to DC, because the loop at slow is not a
-two-pole loop. Its gain-bandwidth product rises from 157 MHz at 1 MHz to
-179 MHz at 30 MHz, and the pole-zero pairs behind that leave a slow tail of
-0.42% at 23 ns, where two poles placed by the same T0, UGF and phase margin
-settle completely.
+two-pole loop. With the refresh capacitors of the first design, the
+amplifier's gain-bandwidth product at slow rose from 157 MHz at 1 MHz to
+179 MHz at 30 MHz, because the refresh capacitors sit on the outputs behind
+subthreshold switches, and left a slow tail of 0.42% at 23 ns where two poles
+placed by the same T0, UGF and phase margin settle completely (design failure
+1.28). Smaller refresh capacitors shrink that tail but do not remove it.
 
 The noise is the sampled kT/C of phase 1, 2kT/(Cs + Cf) at the input, plus the
 amplifier's input noise density times the measured closed loop's noise
@@ -430,10 +433,15 @@ of a 4096-level transfer, and the noise estimate against the stretch row.
 
 .. include:: model_records_table.rst
 
-The model starts the amplification at the ph2 edge from a reset output. It
-leaves out the delay of the select path and of the flip switch's bootstrap
-(about 3 ns at slow), and the part of the previous residue that the output
-still holds when ph2 starts (section 12).
+The amplification starts from the part of the previous residue that the
+output still holds at the ph2 edge. The model bench reads that fraction
+(held_fraction) from the transfer record at the same corner as the
+least-squares slope of the output at the ph2 edge against the previous
+residue, and the model settles each level from held_fraction times the
+previous level's residue. It runs the transfer bench's whole sequence in
+order, the ascending staircase and the memory block, and model_agreement is
+taken on the worst predecessor class. The model leaves out the delay of the
+select path and of the flip switch's bootstrap (about 3 ns at slow).
 
 10. Port Record
 ===============

@@ -319,8 +319,8 @@ and a bench that stops catches nothing. The slip kept instead places that
 unit at the boost capacitors' size, 9 x 9 um, which the circuit can still
 settle and the model reads from the netlist.
 
-1.26 Level memory at slow (open)
---------------------------------
+1.26 Level memory at slow
+-------------------------
 
 The transfer bench steps its 25 levels upward, so each residue starts close
 to the one before. With the same levels interleaved in sign (`make
@@ -341,4 +341,179 @@ gates load ph1_b, the net that sequences the bottom-plate switches. The NMOS
 alone four times wider gave 0.975% and the same 4.1 mV. Neither was kept: the
 start is set by the amplifier's own relaxation in ph1, not by the reset
 switches alone, and the repair belongs with the loop's pole-zero pairs in the
-opamp. The finding stands in signoff/pending.
+opamp. The transfer bench's memory block (section 1.27) replaced the
+interleaved order, which could not show memory carried by a node that both
+halves share, and sections 1.27 to 1.30 give the cause and the mends tried.
+
+1.27 Memory block on the unchanged stage
+----------------------------------------
+
+The transfer bench keeps its 25 ascending levels and adds a memory block of
+45 levels, in which each test level (0, +/-90, +/-200, +/-360 and +/-480 mV)
+follows -480 mV, 0 and +480 mV exactly once. On the stage as it was signed
+off (private `signoff sim` runs of the new bench, extracted opamp, CMFB and
+bias, 2026-12-21) it reads the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - gain error, ascending (%)
+     - 0.2430
+     - 0.7186
+     - 0.2524
+   * - gain error, worst predecessor class (%)
+     - 0.2451
+     - 0.9372
+     - 0.2583
+   * - residue memory (mV)
+     - 0.007
+     - 2.126
+     - 0.009
+
+At slow the 0 mV level settles to -0.63, +0.29 and +1.21 mV after -480 mV,
+0 and +480 mV, so the memory is odd in the previous residue.
+
+1.28 Slow settling tail from the CMFB refresh capacitors
+--------------------------------------------------------
+
+The cause was found in private runs of the loop bench at slow (extracted
+opamp, CMFB and bias, AC from 10 kHz to 1 GHz), which read the amplifier's
+gain A and the feedback factor apart. The loop gain times frequency is
+67.1 MHz at 1 MHz, 69.0 at 3 MHz, 72.0 at 10 MHz and 76.6 at 30 MHz, with
+the unity-gain frequency at 83.4 MHz and 49.5 dB at DC. The feedback factor
+stays at 0.428 up to 30 MHz, while A times frequency climbs from 157 MHz at
+1 MHz to 179 MHz at 30 MHz and 197 MHz at 100 MHz, so the load that the
+amplifier drives shrinks with frequency.
+
+Each node was then held at its operating point by 1 F to ground, one at a
+time. Holding pb_casc, nb_casc, pb_out, pb_src or cmc changed no figure in
+the fourth digit, because a differential signal does not move a node that
+both halves share. Holding s8 took the DC loop gain to 28 dB (the PMOS
+sources' output resistance) and left the rise, and s4 and d1 lie on the
+signal path. Holding the next-stage load's X nodes cut the rise above 30 MHz
+only (74.9 MHz at 30 MHz). Replacing the four phase-2 switches of the CMFB
+by 100-ohm resistors made the loop flat, 67.2, 68.8, 69.1 and 70.2 MHz at 1,
+3, 10 and 30 MHz, and moved the unity-gain frequency to 73.8 MHz.
+
+The refresh capacitors (0.2 pF a side) join the outputs in ph2 through
+transmission gates at the output level (0.675 V) and at cmc (0.63 V at
+slow), which are both subthreshold at slow. Each refresh capacitor is then a
+series RC load with its corner between 1 and 30 MHz: a residue step first
+settles against the load without it, and the refresh capacitor takes its
+share of the charge over tens of ns. It also holds charge set by the previous
+residue, so the tail carries the level before. At slow the operating point
+also shows the PMOS output sources M6 and M7 at 0.158 V of source-drain
+voltage against saturation voltages of 0.076 and 0.092 V, whose output
+conductance (221 uS a side) sets the 0.33% static error.
+
+The phase-1 record of the same slow transfer (X nodes saved) shows the input
+step reaching X through Cs: the X nodes differ by up to 220 mV 6 ns into ph1
+and by 0.02 mV at the sampling instant, so the sample itself carries no
+memory. The output, which the opamp drives hard while X differs and which the
+subthreshold reset pulls back only slowly, ends ph1 at about 35% of the
+previous residue, and that start is what the tail carries into the next
+residue.
+
+The following table gives the settling of the 0 mV test level at slow from
+the same record, as the differential output in mV at times after ph2 rises.
+From rest means after a 0 mV level, held means after +/-480 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13
+
+   * - predecessor
+     - 0 ns
+     - 5 ns
+     - 10 ns
+     - 22.5 ns
+   * - +480 mV (held)
+     - 163.1
+     - 272.1
+     - 31.1
+     - 1.21
+   * - 0 (from rest)
+     - 2.1
+     - 105.4
+     - 6.2
+     - 0.29
+   * - -480 mV (held)
+     - -163.6
+     - -93.8
+     - -13.3
+     - -0.63
+
+1.29 Refresh moved to ph1, not kept
+-----------------------------------
+
+The first mend left the refresh capacitors off the outputs in ph2: the stage
+wired its ph2 to the CMFB cell's refresh phase and its ph1 to the cell's
+transfer phase, with the sense capacitors raised from 0.1 to 0.3 pF a side to
+keep the common-mode loop's gain in ph2. At slow the tail went (0.459% on the
+worst class, 0.72 mV of residue memory, common-mode loop 76 MHz and
+95 degrees, start-up in 12 periods), but the common-mode loop then equalised
+in ph1, and the charge that the opening transfer switches put on cmc at the
+ph1 edge (about 10 fC at tt) moved the ph2 output common mode by 3.5 times
+its step on cmc. The prelude ended 12.6 mV and 48.0 mV from vcm at tt and
+fast against the bench's 5 mV. An output reset between outp and outn, with
+no path to vcm, left 14.1 and 58.8 mV. The change was reverted (review
+DR-36).
+
+1.30 Refresh capacitor size
+---------------------------
+
+The tail's size follows the refresh capacitance on the output, while the
+common-mode refresh and its offset need a large one, since the charge that
+the CMFB switches inject each period moves the output common mode by about
+that charge over the refresh capacitance. The sizes below were run on the
+stage with the refresh in ph2, the next-stage load driving its own DAC and
+the sense capacitors at 0.1 pF and the output reset to vcm unless given
+(private `signoff sim` runs,
+extracted opamp, CMFB and bias, 2026-12-21). Common mode is the distance from
+vcm at the end of the transfer prelude, against the bench's 5 mV, and
+start-up is the cmstart bench's periods, against 15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 18 18 18
+
+   * - refresh capacitor
+     - slow worst class, memory
+     - common mode tt / slow / fast (mV)
+     - start-up tt / slow / fast
+     - verdict
+   * - 10 x 10 um (as signed off)
+     - 0.949%, 2.20 mV
+     - 3.4 / 1.3 / 1.1
+     - 2 / 6 / 3
+     - memory missed
+   * - 5 x 5 um, sense 10 x 10 um, reset between outp and outn
+     - prelude refused
+     - - / 29.2 / -
+     - - / 23 / -
+     - common mode missed
+   * - 7 x 7 um, sense 12 x 12 um, reset between outp and outn
+     - prelude refused
+     - - / 15.2 / -
+     - - / 17 / -
+     - common mode missed
+   * - 5 x 5 um, reset between outp and outn
+     - 0.433%, 0.55 mV
+     - 3.5 / 3.6 / 14.1
+     - 5 / 13 / fails
+     - common mode missed at fast
+   * - 7 x 7 um
+     - 0.560%, 1.03 mV
+     - 4.2 / 0.8 / 3.3
+     - 3 / 8 / 6
+     - memory missed by 0.03 mV
+   * - 6 x 6 um
+     - 0.481%, 0.74 mV
+     - 4.5 / 1.6 / 5.2
+     - 4 / 10 / 41
+     - common mode missed at fast

@@ -353,3 +353,114 @@ with the failing case, the fix and the run that covers each.
      - minor
      - The model bench runs at every corner in CI.
      - model bench at fast (model_agreement)
+
+4. Fourth round
+===============
+
+The memory of the residue changed the transfer bench, the model and the CMFB.
+The bench and model changes, with the measured state of the stage, were
+reviewed as DR-31 and DR-32 before work began. The CMFB change that followed
+was given to one reviewer with only the requirements and the changed plan,
+whose findings are DR-36 to DR-41. The table lists each finding with the
+failing case, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-31
+     - In the ascending and the sign-interleaved orders each residue's size
+       is within about 0.12 V of the one before, and no residue near zero
+       follows one of +/-0.46 V. Memory carried by a node that both halves
+       share (pb_casc, pb_out, pb_src, nb_casc, cmc) is even in the residue,
+       so it reads the same in both orders.
+     - major
+     - The transfer bench adds a memory block after its ascending staircase:
+       each test level (0, +/-90, +/-200, +/-360, +/-480 mV) follows
+       -480 mV, 0 and +480 mV exactly once. gain_error reads the worst slope
+       over the ascending block and the three predecessor classes, and the
+       project row residue_memory (at most 1.0 mV) the largest spread of one
+       level's residue over its predecessors. On the unchanged stage it read
+       0.937% and 2.13 mV at slow (design failure 1.27).
+     - transfer bench at every corner (gain_error, residue_memory);
+       tests/test_transfer_post.py (odd and even memory of known size,
+       worst class in both orders, a missing or repeated pair)
+   * - DR-32
+     - The model started every ph2 from rest and read the 25 ascending levels
+       only, so at slow it agreed with the benign order (0.05 pp) while the
+       stage's worst order was 0.35 pp away.
+     - major
+     - The model takes a ph2 starting state, held_fraction, the least-squares
+       slope of the output at the ph2 edge against the previous residue,
+       read from the transfer record that the model bench simulates at the
+       same corner, and runs the bench's whole sequence in order.
+       model_agreement is taken on the worst class.
+     - model bench at every corner (model_agreement);
+       tests/test_stage_model.py and tests/test_model_bench.py (settling from
+       a held start of either sign, the fit of a known slope)
+   * - DR-36
+     - With the refresh capacitors moved to ph1 (tried to remove the tail of
+       design failure 1.28), the common-mode loop equalises in ph1 and the
+       ph2 output common mode follows from cmc through the sense capacitors
+       alone, so every charge that reaches cmc at the phase edge appears
+       3.5 times larger at the outputs.
+     - major
+     - Confirmed: the output common mode ended the prelude 12.6 mV and
+       48.0 mV from vcm at tt and fast (14.1 and 58.8 mV with a differential
+       output reset), against the bench's 5 mV. The refresh stays in ph2 and
+       the tail is cut by smaller refresh capacitors instead (design
+       failures 1.29 and 1.30).
+     - transfer bench prelude check and cmstart bench at every corner
+   * - DR-37
+     - The common-mode loop in the phase in which the refresh capacitors
+       join it had no stability run once they moved to ph1.
+     - major
+     - Moot after DR-36: the refresh capacitors stay across the sense
+       capacitors in ph2, where the cmloop bench measures the loop. In ph1
+       the loop carries the sense capacitors alone and is shown by the
+       transient benches only (cmstart, the transfer prelude), as before.
+     - cmloop bench at every corner (cm_phase_margin, cm_ugf); cmstart
+   * - DR-38
+     - held_fraction is read from the stage's own transfer record, and with
+       a single-pole loop settling in about 2 ns a held start decays to
+       microvolts, so the model's classes cannot differ much and part of the
+       stage's worst class goes unmodelled.
+     - major
+     - Kept and written down. The record gives the model a starting state,
+       not the stage's gain error, and the model is held to the stage on the
+       worst class within the 0.3 pp of model_agreement. The model follows
+       the measured loop, whose slow pairs carry the start, so its classes
+       move with held_fraction. A block bench for the ph1 reset was not
+       built.
+     - model bench at every corner (model_agreement, held_fraction printed)
+   * - DR-39
+     - The transfer runs 4.35 us instead of 2.1 us, and the model bench
+       simulates it again beside its own decks, which lengthens CI.
+     - major
+     - Each bench's time was measured before it joined CI and the CI time
+       is recorded in the README.
+     - the clean-clone CI run
+   * - DR-40
+     - The predecessors of the memory block set the previous input, decision
+       and residue together, a class's test levels always follow one another
+       in the same order, and the bench has no mismatch, so memory that
+       follows the previous decision alone, memory two levels back, and
+       common-mode history turned differential by mismatch can hide.
+     - minor
+     - Not covered. Written down as a limitation of the bench.
+     - none
+   * - DR-41
+     - The +/-90 mV test levels sit 35 mV inside the thresholds, within the
+       80 mV that the threshold rows allow, so a shifted threshold would move
+       a level into another region.
+     - minor
+     - The slope fit groups levels by the decided code, not by the applied
+       level, and fails with fewer than three levels in a region of any
+       class. The transfer bench has no mismatch, so at its nominal
+       thresholds every test level is at least 35 mV from a threshold.
+     - tests/test_transfer_post.py (missing region fails)

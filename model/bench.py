@@ -9,7 +9,8 @@ and cells come from SIGNOFF_HEADER and SIGNOFF_NETLIST, and every file goes to
 SIGNOFF_DIR. The capacitors are read from the sampler and CMFB cells of that
 netlist and valued by the kit at the corner; benches/model.sp gives the loop,
 the amplifier noise and the slew rate; benches/transfer.sp gives the stage's
-own residue, which the model is held to.
+own residue, which the model is held to over the same sequence of levels, and
+the fraction of the previous residue that the output holds into phase 2.
 """
 
 import json
@@ -34,7 +35,13 @@ PERIOD = 50e-9
 NON_OVERLAP = 2e-9
 PRELUDE = 16
 LEVELS = 25
+MEMORY = 45
 VREF = 0.5
+PHASE2_AT = 25e-9     # ph2 rises
+
+# held-fraction fit
+FIT_LEVELS = 10
+FIT_FLOOR = 10e-3     # V, below it a previous residue counts as zero
 
 MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -395,6 +402,33 @@ def slew_rate(step, start=40e-9, low=0.1, high=0.5):
 
 
 # ------------------------------------------------------------------------------
+# Held fraction
+# ------------------------------------------------------------------------------
+
+def held_fraction(record, period, prelude, count):
+    """Share of the previous residue that the output holds as phase 2 starts.
+
+    For each level the differential output at the rising edge of phase 2 is
+    set against the residue of the level before, read just before its phase 2
+    ends. The result is the least-squares slope through zero.
+    """
+    if count < FIT_LEVELS:
+        raise BenchError(f"{count} levels are too few to fit the held fraction")
+    held = []
+    previous = []
+    for index in range(count):
+        start = (prelude + index) * period
+        held.append(transfer_post.value_at(record, "vres", start + PHASE2_AT))
+        previous.append(transfer_post.value_at(record, "vres",
+                                               start - period + transfer_post.RESIDUE_AT))
+    held = np.array(held)
+    previous = np.array(previous)
+    if np.max(np.abs(previous)) < FIT_FLOOR:
+        raise BenchError("every previous residue is near zero, so the held fraction is unknown")
+    return float(np.dot(previous, held) / np.dot(previous, previous))
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -436,6 +470,16 @@ def main():
         loop = read_columns(os.path.join(folder, "model_loop.dat"), 5)
         noise = read_columns(os.path.join(folder, "model_noise.dat"), 2)
         step = read_columns(os.path.join(folder, "model_step.dat"), 2)
+
+        # the stage's own transfer
+        transfer.finish()
+        record = transfer_post.read_record(os.path.join(folder, "transfer.dat"))
+        transfer_post.check_prelude(transfer_post.prelude_cm(record, PERIOD, PRELUDE))
+        count = LEVELS + MEMORY
+        rows = transfer_post.levels(record, PERIOD, PRELUDE, count, float(env["vdd"]))
+        stage = transfer_post.transfer_figures(rows, LEVELS)
+
+        # parameters
         parameters = loop_figures(loop)
         parameters.update({
             "loop": {"frequency_hz": loop[:, 0].tolist(), "real": loop[:, 1].tolist(),
@@ -446,20 +490,16 @@ def main():
             "amplification_s": PERIOD / 2 - NON_OVERLAP,
             "vref_v": VREF,
             "amp_noise_v2_per_hz": amp_noise_density(noise, loop, parameters["loop_ugf_hz"]),
+            "held_fraction": held_fraction(record, PERIOD, PRELUDE, count),
             "capacitors": capacitors,
         })
         stage_model.check_parameters(parameters)
         with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
             json.dump(parameters, handle, indent=2, sort_keys=True)
 
-        # the stage's own transfer
-        transfer.finish()
-        record = transfer_post.read_record(os.path.join(folder, "transfer.dat"))
-        transfer_post.check_prelude(transfer_post.prelude_cm(record, PERIOD, PRELUDE))
-        rows = transfer_post.levels(record, PERIOD, PRELUDE, LEVELS, float(env["vdd"]))
-        stage_error = transfer_post.gain_error_pct(rows)
+        # the model over the same levels
         model_rows = stage_model.transfer([row["vin"] for row in rows], parameters)
-        model_error = stage_model.gain_error_pct(model_rows)
+        model = stage_model.transfer_figures(model_rows, LEVELS)
         noise_vrms = stage_model.input_noise_vrms(parameters)
     except (BenchError, stage_model.ModelError, transfer_post.RecordError, OSError) as error:
         if transfer is not None:
@@ -486,9 +526,12 @@ def main():
     print(f"slew_current_ua = {slew_current * 1e6:.2f}")
     print(f"cf_p_ff = {capacitors['p']['cf'] * 1e15:.2f}")
     print(f"cf_n_ff = {capacitors['n']['cf'] * 1e15:.2f}")
-    print(f"stage_gain_error_pct = {stage_error:.4f}")
-    print(f"gain_error_pct = {model_error:.4f}")
-    print(f"gain_error_delta_pp = {abs(model_error - stage_error):.4f}")
+    print(f"held_fraction = {parameters['held_fraction']:.4f}")
+    print(f"stage_gain_error_pct = {stage['gain_error_pct']:.4f}")
+    print(f"gain_error_pct = {model['gain_error_pct']:.4f}")
+    print(f"gain_error_delta_pp = {abs(model['gain_error_pct'] - stage['gain_error_pct']):.4f}")
+    print(f"stage_residue_memory_mv = {stage['residue_memory_mv']:.4f}")
+    print(f"residue_memory_mv = {model['residue_memory_mv']:.4f}")
     print(f"noise_uvrms = {noise_vrms * 1e6:.2f}")
     return 0
 

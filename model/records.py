@@ -5,9 +5,10 @@
 """Runs the model over records too long for the benches and writes their table.
 
 Each argument is the model_parameters.json that the model bench wrote at one
-corner. The transfer has 4096 uniform levels across full scale; its residue
-is plotted at the first corner given. The noise estimate is held to the
-specification's stretch row.
+corner. The transfer has 4096 uniform levels across full scale, run in
+ascending order so that each starts from what the level before left held.
+Its residue is plotted at the first corner given. The noise estimate is held
+to the specification's stretch row.
 """
 
 import argparse

@@ -6,11 +6,12 @@
 The parameters of one corner come from model/bench.py as a JSON file. The
 residue is the charge balance of both sides at the amplifier's static gain,
 times the fraction that a two-pole, slew-limited loop settles within the
-amplification time. The output slews until its error falls to the loop's
-linear range, then settles as the closed loop's step response, which is taken
-from the loop gain measured at the corner. The noise is the sampled kT/C of
-phase 1 plus the amplifier's noise integrated over the closed loop's noise
-bandwidth.
+amplification time. Phase 2 starts from the fraction of the previous residue
+that the output still holds, so the levels run in order. The output slews
+until its error falls to the loop's linear range, then settles as the closed
+loop's step response, which is taken from the loop gain measured at the
+corner. The noise is the sampled kT/C of phase 1 plus the amplifier's noise
+integrated over the closed loop's noise bandwidth.
 """
 
 import json
@@ -48,6 +49,7 @@ SCALARS = (
     "amplification_s",    # amplification time less the non-overlap
     "vref_v",             # differential reference
     "amp_noise_v2_per_hz",  # amplifier input noise density, differential
+    "held_fraction",      # of the previous residue, at the start of phase 2
 )
 CAPACITORS = ("cf", "cs_a", "cs_b")
 SIDES = ("p", "n")
@@ -72,6 +74,8 @@ def check_parameters(parameters):
         raise ModelError("feedback factor must be below 1")
     if parameters["amp_noise_v2_per_hz"] < 0:
         raise ModelError("amplifier noise density must not be negative")
+    if not -1 < parameters["held_fraction"] < 1:
+        raise ModelError("held fraction must lie between -1 and 1")
     loop = parameters.get("loop")
     if not isinstance(loop, dict) or set(loop) != {"frequency_hz", "real", "imag"}:
         raise ModelError("parameter loop must hold frequency_hz, real and imag")
@@ -184,25 +188,38 @@ def closed_loop(parameters):
     return frequency, closed / closed[0]
 
 
-def step_response(parameters, times):
-    """Closed-loop unit step response at each time.
+class StepResponse:
+    """Closed-loop unit step response of the measured loop, by time.
 
     For a stable, causal H, s(t) = (2/pi) integral of Re H(w) sin(wt)/w dw from
     zero. Below the lowest measured frequency H is taken as 1, which adds
-    (2/pi) Si(w0 t); above the highest it is taken as 0.
+    (2/pi) Si(w0 t); above the highest it is taken as 0. The frequency grid is
+    built once and each time is integrated once.
     """
-    frequency, closed = closed_loop(parameters)
-    grid = np.geomspace(frequency[0], frequency[-1], 50001)
-    real = np.interp(np.log(grid), np.log(frequency), closed.real)
-    omega = 2 * np.pi * grid
-    log_step = np.diff(np.log(grid))
-    times = np.atleast_1d(np.asarray(times, dtype=float))
-    result = np.empty(len(times))
-    for index, time in enumerate(times):
-        integrand = real * np.sin(omega * time)
-        body = np.sum((integrand[1:] + integrand[:-1]) / 2 * log_step)
-        result[index] = 2 / np.pi * (body + special.sici(omega[0] * time)[0])
-    return result
+
+    def __init__(self, parameters):
+        frequency, closed = closed_loop(parameters)
+        grid = np.geomspace(frequency[0], frequency[-1], 50001)
+        self.real = np.interp(np.log(grid), np.log(frequency), closed.real)
+        self.omega = 2 * np.pi * grid
+        self.log_step = np.diff(np.log(grid))
+        self.known = {}
+
+    def at(self, time):
+        if time not in self.known:
+            integrand = self.real * np.sin(self.omega * time)
+            body = np.sum((integrand[1:] + integrand[:-1]) / 2 * self.log_step)
+            self.known[time] = 2 / np.pi * (body + special.sici(self.omega[0] * time)[0])
+        return self.known[time]
+
+    def __call__(self, times):
+        times = np.atleast_1d(np.asarray(times, dtype=float))
+        return np.array([self.at(float(time)) for time in times])
+
+
+def step_response(parameters, times):
+    """Closed-loop unit step response at each time."""
+    return StepResponse(parameters)(times)
 
 
 def linear_range(parameters):
@@ -210,25 +227,27 @@ def linear_range(parameters):
     return parameters["slew_rate_v_per_s"] / (2 * np.pi * parameters["loop_ugf_hz"])
 
 
-def settling_error(targets, parameters):
-    """Output short of each target at the end of the amplification time, from rest.
+def settling_error(steps, parameters, response=None):
+    """Output short of the end of each step at the end of the amplification time.
 
     A step larger than the linear range slews for (|V| - Vlin) / SR and leaves
     Vlin to settle linearly over the time that remains; a smaller step settles
-    linearly over the whole time.
+    linearly over the whole time. From rest, the step is the target itself.
     """
-    targets = np.atleast_1d(np.asarray(targets, dtype=float))
+    steps = np.atleast_1d(np.asarray(steps, dtype=float))
     amplification = parameters["amplification_s"]
     limit = linear_range(parameters)
-    size = np.abs(targets)
+    size = np.abs(steps)
     slewing = np.maximum(size - limit, 0.0) / parameters["slew_rate_v_per_s"]
     if np.any(slewing >= amplification):
         raise ModelError("the output is still slewing when the amplification ends")
     remaining = np.minimum(size, limit)
-    times = amplification - slewing
-    unique, inverse = np.unique(np.round(times, 15), return_inverse=True)
-    settled = step_response(parameters, unique)[inverse]
-    return np.sign(targets) * remaining * (1 - settled)
+
+    # Round the times so that levels that do not slew share one integral.
+    times = np.round(amplification - slewing, 15)
+    if response is None:
+        response = StepResponse(parameters)
+    return np.sign(steps) * remaining * (1 - response(times))
 
 
 # ------------------------------------------------------------------------------
@@ -245,12 +264,24 @@ def decision(vin, vref):
 
 
 def transfer(levels, parameters):
-    """Settled residue of each level, its static residue less its settling error."""
-    decisions = [decision(vin, parameters["vref_v"]) for vin in levels]
-    static = [static_residue(vin, d, parameters) for vin, d in zip(levels, decisions)]
-    errors = settling_error(static, parameters)
-    return [{"vin": vin, "d": d, "vres": value - error, "vref": parameters["vref_v"]}
-            for vin, d, value, error in zip(levels, decisions, static, errors)]
+    """Settled residue of each level in the order given.
+
+    Phase 2 starts from held_fraction times the previous level's settled
+    residue, so the loop steps from there to the static residue. The first
+    level follows a residue of zero.
+    """
+    vref = parameters["vref_v"]
+    held = parameters["held_fraction"]
+    response = StepResponse(parameters)
+    rows = []
+    previous = 0.0
+    for vin in levels:
+        d = decision(vin, vref)
+        value = static_residue(vin, d, parameters)
+        error = settling_error([value - held * previous], parameters, response)[0]
+        previous = value - error
+        rows.append({"vin": vin, "d": d, "vres": previous, "vref": vref})
+    return rows
 
 
 def gain_error_pct(rows):
@@ -259,6 +290,14 @@ def gain_error_pct(rows):
         return transfer_post.gain_error_pct(rows)
     except transfer_post.RecordError as error:
         raise ModelError(str(error)) from None
+
+
+def transfer_figures(rows, ascending):
+    """The transfer bench's figures of an ascending block and its memory block."""
+    try:
+        return transfer_post.transfer_figures(rows, ascending)
+    except transfer_post.RecordError as error:
+        raise ModelError(f"model transfer: {error}") from None
 
 
 # ------------------------------------------------------------------------------

@@ -158,3 +158,41 @@ def test_garbled_record_fails(tmp_path):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.read_columns(str(tmp_path / "model_loop.dat"), 5)
+
+
+# ------------------------------------------------------------------------------
+# Held fraction
+# ------------------------------------------------------------------------------
+
+def held_record(held, periods=14, scale=0.3):
+    """vres that holds a share of the last residue at 25 ns and reaches its own by 47.5 ns."""
+    residues = scale * np.sin(1.7 * np.arange(periods))
+    time = []
+    vres = []
+    for cycle, residue in enumerate(residues):
+        before = residues[cycle - 1] if cycle else 0.0
+        start = cycle * 50e-9
+        time += [start + 1e-9, start + 25e-9, start + 40e-9, start + 47.5e-9]
+        vres += [0.5 * before, held * before, 0.9 * residue, residue]
+    return {"time": np.array(time), "vres": np.array(vres)}
+
+
+@pytest.mark.parametrize("held", [0.25, -0.25])
+def test_held_fraction_is_the_slope_through_zero(held):
+    record = held_record(held)
+    assert bench.held_fraction(record, 50e-9, 2, 12) == pytest.approx(held, rel=1e-9)
+
+
+def test_held_fraction_from_too_few_levels_fails():
+    with pytest.raises(bench.BenchError):
+        bench.held_fraction(held_record(0.25), 50e-9, 2, 5)
+
+
+def test_held_fraction_after_zero_residues_fails():
+    with pytest.raises(bench.BenchError):
+        bench.held_fraction(held_record(0.25, scale=0.0), 50e-9, 2, 12)
+
+
+def test_held_fraction_past_the_record_fails():
+    with pytest.raises(bench.transfer_post.RecordError):
+        bench.held_fraction(held_record(0.25), 50e-9, 2, 13)

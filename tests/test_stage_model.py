@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import records  # noqa: E402
 import stage_model as model  # noqa: E402
 
 UNIT = 0.25e-12
@@ -36,6 +37,7 @@ BASE = {
     "amplification_s": 23e-9,
     "vref_v": 0.5,
     "amp_noise_v2_per_hz": 0.0,
+    "held_fraction": 0.0,
     "capacitors": {side: {"cf": 2 * UNIT, "cs_a": UNIT, "cs_b": UNIT} for side in ("p", "n")},
     "loop": single_pole_loop(),
 }
@@ -161,6 +163,63 @@ def test_short_amplification_raises_the_gain_error():
 
 
 # ------------------------------------------------------------------------------
+# Held residue
+# ------------------------------------------------------------------------------
+# No slewing at 1e12 V/s, and 2 tau of amplification leaves exp(-2) of each
+# step. The static residue of D = 0 is 2 vin 400/401.
+
+def test_without_held_fraction_each_level_settles_from_rest():
+    table = parameters(amplification_s=2 * single_pole_tau())
+    levels = [0.12, -0.1, 0.05]
+    forward = [row["vres"] for row in model.transfer(levels, table)]
+    backward = [row["vres"] for row in model.transfer(levels[::-1], table)][::-1]
+    expected = [2 * vin * 400 / 401 * (1 - math.exp(-2)) for vin in levels]
+    assert forward == pytest.approx(expected, abs=1e-4)
+    assert forward == backward
+
+    # the same numbers as every level settling from rest at once
+    static = np.array([model.static_residue(vin, 0, table) for vin in levels])
+    assert forward == list(static - model.settling_error(static, table))
+
+
+@pytest.mark.parametrize("held", [0.3, -0.3])
+def test_level_settles_from_the_held_share_of_the_previous_residue(held):
+    table = parameters(amplification_s=2 * single_pole_tau(), held_fraction=held)
+    rows = model.transfer([0.12, -0.1], table)
+    previous = 0.24 * 400 / 401 * (1 - math.exp(-2))
+    static = -0.2 * 400 / 401
+    assert rows[0]["vres"] == pytest.approx(previous, abs=1e-4)
+    assert rows[1]["vres"] == pytest.approx(static - (static - held * previous) * math.exp(-2),
+                                            abs=1e-4)
+
+
+@pytest.mark.parametrize("held", [0.9, -0.9])
+def test_held_residue_sets_the_slewing_time(held):
+    # 60 mV settles linearly from rest, then the step to -200 mV slews first
+    tau = single_pole_tau()
+    amplification = 3.6e-9 + 3 * tau
+    table = parameters(slew_rate_v_per_s=50e6, amplification_s=amplification, held_fraction=held)
+    limit = model.linear_range(table)
+    rows = model.transfer([0.03, -0.1], table)
+    previous = 0.06 * 400 / 401 * (1 - math.exp(-amplification / tau))
+    static = -0.2 * 400 / 401
+    step = static - held * previous
+    slewing = (abs(step) - limit) / 50e6
+    expected = -limit * math.exp(-(amplification - slewing) / tau)
+    assert rows[0]["vres"] == pytest.approx(previous, rel=1e-3)
+    assert static - rows[1]["vres"] == pytest.approx(expected, rel=5e-3)
+
+
+def test_memory_of_the_model_follows_the_held_fraction():
+    table = parameters(amplification_s=2 * single_pole_tau(), held_fraction=0.3)
+    after_low = model.transfer([-0.48, 0.09], table)[1]["vres"]
+    after_high = model.transfer([0.48, 0.09], table)[1]["vres"]
+    # -480 mV and +480 mV leave static residues of -460 mV and +460 mV
+    spread = 0.3 * math.exp(-2) * (1 - math.exp(-2)) * 2 * (2 * 0.48 - 0.5) * 400 / 401
+    assert after_low - after_high == pytest.approx(-spread, abs=1e-4)
+
+
+# ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
 
@@ -207,6 +266,8 @@ def test_garbled_parameter_file_fails(tmp_path):
 @pytest.mark.parametrize("key, value", [
     ("loop_gain", None), ("loop_ugf_hz", float("nan")), ("phase_margin_deg", 190.0),
     ("feedback_factor", 1.5), ("slew_rate_v_per_s", -1.0), ("vref_v", "0.5"),
+    ("held_fraction", float("nan")), ("held_fraction", float("inf")), ("held_fraction", 1.0),
+    ("held_fraction", -1.0), ("held_fraction", True),
 ])
 def test_bad_parameter_fails(key, value):
     table = copy.deepcopy(BASE)
@@ -215,11 +276,29 @@ def test_bad_parameter_fails(key, value):
         model.check_parameters(table)
 
 
-def test_missing_parameter_fails():
+@pytest.mark.parametrize("key", ["amplification_s", "held_fraction"])
+def test_missing_parameter_fails(key):
     table = copy.deepcopy(BASE)
-    del table["amplification_s"]
+    del table[key]
     with pytest.raises(model.ModelError):
         model.check_parameters(table)
+
+
+def test_negative_held_fraction_is_accepted():
+    assert model.check_parameters(parameters(held_fraction=-0.6))["held_fraction"] == -0.6
+
+
+def test_records_run_ascending_and_refuse_a_file_without_held_fraction(tmp_path, capsys):
+    good = tmp_path / "good.json"
+    good.write_text(json.dumps(dict(BASE, held_fraction=0.2, corner="tt")))
+    bare = tmp_path / "bare.json"
+    bare.write_text(json.dumps({key: value for key, value in BASE.items() if key != "held_fraction"}))
+    assert records.main([str(good)]) == 0
+    assert records.main([str(bare)]) == 1
+    assert "held_fraction is missing" in capsys.readouterr().err
+
+    rows, vin, _, _ = records.record(parameters(held_fraction=0.2), count=64)
+    assert len(rows) == 64 and np.all(np.diff(vin) > 0)
 
 
 def test_side_without_flip_capacitor_fails():

@@ -21,26 +21,52 @@ VREF = 0.5
 LEVELS = [-0.45, -0.35, -0.25, -0.15, 0.0, -0.08, 0.08, 0.11, 0.15, 0.3, 0.4, 0.47]
 
 
+def memory_block():
+    """Each test level after +480 mV, 0 and -480 mV once, as the bench orders them."""
+    others = [-0.36, -0.2, -0.09, 0.09, 0.2, 0.36]
+
+    def returns(level):
+        return [value for other in others for value in (other, level)]
+
+    return (returns(0.48) + [0.48, 0.0] + returns(0.0) + [0.0, -0.48] + returns(-0.48)
+            + [-0.48, 0.48, -0.48, 0.0, 0.48])
+
+
+MEMORY = memory_block()
+SEQUENCE = LEVELS + [0.48] + MEMORY
+
+
 def decide(vin):
     return 1 if vin > 0.125 else (-1 if vin < -0.125 else 0)
 
 
+def ideal(vin):
+    return 2.0 * vin - decide(vin) * VREF
+
+
 def write_record(path, gains=(2.0, 2.0, 2.0), offset=0.0, cm_error=0.0,
-                 swap_code=False, header=None, current=1e-3):
-    """Piecewise-constant record: each level held for one period after the prelude."""
+                 swap_code=False, header=None, current=1e-3, memory=None):
+    """Piecewise-constant record: each level held for one period after the prelude.
+
+    memory(previous input) adds to each residue a term set by the level before.
+    """
     step = 0.5e-9
-    total = (PRELUDE + len(LEVELS) + 1) * PERIOD
+    total = (PRELUDE + len(SEQUENCE) + 1) * PERIOD
     time = np.arange(0.0, total + step, step)
     vin = np.zeros_like(time)
     vres = np.zeros_like(time)
     code1 = np.zeros_like(time)
     code0 = np.zeros_like(time)
-    for index, level in enumerate(LEVELS):
+    previous = 0.0
+    for index, level in enumerate(SEQUENCE):
         start = (PRELUDE + index) * PERIOD
         d = decide(level)
         inside = (time >= start) & (time < start + PERIOD)
         vin[inside] = level
         vres[inside] = gains[d + 1] * level - d * VREF + offset
+        if memory:
+            vres[inside] += memory(previous)
+        previous = level
         code = d + 1
         if swap_code:
             code = 2 - code
@@ -61,7 +87,8 @@ def write_record(path, gains=(2.0, 2.0, 2.0), offset=0.0, cm_error=0.0,
 
 def run(path, capsys):
     status = post.main(["--record", str(path), "--prelude", str(PRELUDE),
-                        "--levels", str(len(LEVELS)), "--vdd", str(VDD)])
+                        "--levels", str(len(LEVELS) + 1), "--memory", str(len(MEMORY)),
+                        "--vdd", str(VDD)])
     return status, figures(capsys.readouterr().out)
 
 
@@ -135,6 +162,88 @@ def test_residue_is_clipped_to_the_reference():
 
 
 # ------------------------------------------------------------------------------
+# Memory block
+# ------------------------------------------------------------------------------
+
+def test_memory_block_holds_every_pair_once():
+    rows = sequence_rows()
+    classes = post.memory_classes(rows, len(LEVELS) + 1)
+    for group in classes.values():
+        assert sorted(round(row["vin"] * 1e3) for row in group) == \
+            [-480, -360, -200, -90, 0, 90, 200, 360, 480]
+
+
+def test_no_memory_reads_zero_spread(tmp_path, capsys):
+    status, found = run(write_record(tmp_path / "r.dat"), capsys)
+    assert status == 0
+    assert found["residue_memory_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_odd_memory_spreads_over_both_predecessor_residues(tmp_path, capsys):
+    # 0.1% of the previous residue: +0.46 V against -0.46 V is 0.92 mV
+    status, found = run(write_record(tmp_path / "r.dat", memory=lambda before: 1e-3 * ideal(before)),
+                        capsys)
+    assert status == 0
+    assert found["residue_memory_mv"] == pytest.approx(0.92, rel=1e-3)
+
+
+def test_even_memory_shows_against_the_zero_predecessor(tmp_path, capsys):
+    status, found = run(write_record(tmp_path / "r.dat",
+                                     memory=lambda before: 1e-3 * abs(ideal(before))), capsys)
+    assert status == 0
+    assert found["residue_memory_mv"] == pytest.approx(0.46, rel=1e-3)
+
+
+def sequence_rows():
+    return [{"vin": level, "vres": ideal(level), "vref": VREF, "d": decide(level)}
+            for level in SEQUENCE]
+
+
+@pytest.mark.parametrize("worst, other", [("high", "low"), ("low", "high")])
+def test_worst_predecessor_class_sets_the_gain_error(worst, other):
+    rows = sequence_rows()
+    before = post.PREDECESSORS[worst]
+    for index in range(len(LEVELS) + 1, len(rows)):
+        if rows[index - 1]["vin"] == before:
+            rows[index]["vres"] *= 0.99
+    found = post.transfer_figures(rows, len(LEVELS) + 1)
+    assert found[f"gain_error_after_{worst}_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert found[f"gain_error_after_{other}_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert found["gain_error_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_ascending_block_counts_towards_the_worst():
+    rows = sequence_rows()
+    for row in rows[:len(LEVELS) + 1]:
+        row["vres"] *= 0.995
+    found = post.transfer_figures(rows, len(LEVELS) + 1)
+    assert found["gain_error_ascending_pct"] == pytest.approx(0.5, rel=1e-3)
+    assert found["gain_error_pct"] == found["gain_error_ascending_pct"]
+
+
+def test_memory_block_missing_a_pair_fails():
+    rows = [{"vin": level, "vres": ideal(level), "vref": VREF, "d": decide(level)}
+            for level in SEQUENCE[:-3]]
+    with pytest.raises(post.RecordError):
+        post.memory_classes(rows, len(LEVELS) + 1)
+
+
+def test_memory_block_with_a_repeated_pair_fails():
+    sequence = SEQUENCE + [0.2]
+    rows = [{"vin": level, "vres": ideal(level), "vref": VREF, "d": decide(level)}
+            for level in sequence]
+    with pytest.raises(post.RecordError):
+        post.memory_classes(rows, len(LEVELS) + 1)
+
+
+def test_no_memory_block_fails():
+    rows = [{"vin": level, "vres": ideal(level), "vref": VREF, "d": decide(level)}
+            for level in LEVELS]
+    with pytest.raises(post.RecordError):
+        post.memory_classes(rows, len(LEVELS))
+
+
+# ------------------------------------------------------------------------------
 # Bad records
 # ------------------------------------------------------------------------------
 
@@ -187,13 +296,13 @@ def test_missing_region_fails():
 
 def test_without_run_folder_or_record_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    status = post.main(["--prelude", "4", "--levels", "12", "--vdd", "1.65"])
+    status = post.main(["--prelude", "4", "--levels", "13", "--memory", "45", "--vdd", "1.65"])
     assert status == 1
 
 
 def test_record_is_found_in_the_run_folder(tmp_path, monkeypatch, capsys):
     write_record(tmp_path / "transfer.dat")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status = post.main(["--prelude", str(PRELUDE), "--levels", str(len(LEVELS)),
-                        "--vdd", str(VDD)])
+    status = post.main(["--prelude", str(PRELUDE), "--levels", str(len(LEVELS) + 1),
+                        "--memory", str(len(MEMORY)), "--vdd", str(VDD)])
     assert status == 0

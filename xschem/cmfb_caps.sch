@@ -20,8 +20,8 @@ T {sense, 0.1 pF against the 0.7 pF of M7 gates on cmc} -480 -135 0 0 0.2 0.2 {}
 T {sense, 0.1 pF} 130 -135 0 0 0.2 0.2 {}
 B 4 -520 10 520 390 {fill=false dash=6}
 T {refresh capacitors} -505 20 0 0 0.4 0.4 {}
-T {refresh, 0.2 pF, twice the sense cap for a fast prelude} -480 310 0 0 0.2 0.2 {}
-T {refresh, 0.2 pF} 130 310 0 0 0.2 0.2 {}
+T {refresh, 0.09 pF: joins the output in ph2 behind switches that are subthreshold at slow} -480 310 0 0 0.2 0.2 {}
+T {refresh, 0.09 pF} 130 310 0 0 0.2 0.2 {}
 N -600 -310 -200 -310 {}
 N -600 110 -200 110 {}
 N -600 290 -200 290 {}
@@ -42,5 +42,5 @@ N 200 230 200 290 {}
 N 200 290 600 290 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -220 0 0 {name=CSP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -220 0 1 {name=CSN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 200 0 0 {name=CRP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 1 {name=CRN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 200 0 0 {name=CRP model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 1 {name=CRN model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}

@@ -8,4 +8,5 @@
 .include build/xschem/cmfb_caps.spice
 .include build/xschem/sampler.spice
 .include build/xschem/comparators.spice
+.include build/logic/stage_logic.spice
 .include benches/loop.sp

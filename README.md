@@ -42,7 +42,7 @@ The blocks are listed in the following table.
 | sampler     | xschem/sampler.sch        | MIM capacitors, bootstrapped input and flip switches with their sequencing, DAC and reset switches |
 | stage_logic | rtl/stage_logic.sv        | DAC selects from the held decision, registered code |
 | stage       | spice/stage.spice         | the stage above the leaf cells |
-| nextstage   | spice/nextstage.spice     | output load: one more sampler and comparator pair, clocked in antiphase |
+| nextstage   | spice/nextstage.spice     | output load: one more sampler, comparator pair and logic, clocked in antiphase |
 
 The stage subcircuit (spice/stage.spice) has the following ports.
 
@@ -195,11 +195,6 @@ datasheet's tables:
     make datasheet-plots
     make schematic-values
     make datasheet-tables
-
-Run the transfer with its levels interleaved in sign beside the ascending
-staircase, which shows whether a level remembers the one before it:
-
-    make transfer-order
 
 Run each block's shortest bench at the crossings of process, rail,
 temperature and passives (outside CI, about half an hour on 8 cores), which
