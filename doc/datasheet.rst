@@ -206,13 +206,14 @@ was met there. The crossings were not run again on the drawn blocks.
 =============================
 
 Every row of the specification and of the project is given at every corner
-in three columns. The extracted column comes from `signoff run -j 4
-signoff/stage.toml` of 2026-12-21 (SIGNOFF PASS), in which the opamp, CMFB and bias are
-simulated from Magic's C-only extraction of their layouts with parallel
-fingers merged, while the sampler, comparators, CMFB capacitors and logic stay
-schematic. The schematic column comes from `make schematic-values` of
-2026-12-21 (`signoff run -j 5 --only spec`, every row met), the same rows
-with every block from its schematic and no wiring capacitance. The model column holds the model's own figure (section 9) from
+in three columns. The extracted column comes from the `signoff run
+signoff/stage.toml` of a clean-clone CI run of 2026-12-21 (section 11), in
+which the opamp, CMFB and bias are simulated from Magic's C-only extraction
+of their layouts with parallel fingers merged, while the sampler,
+comparators, CMFB capacitors and logic stay schematic. The schematic column
+comes from `make schematic-values` of the same commit on 2026-12-21
+(`signoff run -j 2 --only spec`), the same rows with every block from its
+schematic and no wiring capacitance. The model column holds the model's own figure (section 9) from
 the model bench of the extracted run, for the rows that the model predicts.
 The threshold rows give the mean minus and plus 3 sigma of the trip-point
 error over 30 fixed-seed mismatch samples, and the logic and flow rows are
@@ -502,8 +503,12 @@ Common-mode levels
 
 CI (.ci/run) builds the netlists, the logic and the layouts from source, runs
 the project's tests, and runs `signoff run` on signoff/opamp.toml,
-signoff/cmfb.toml, signoff/bias.toml and signoff/stage.toml. The stage run of
-section 5 ended SIGNOFF PASS, with every row met and every fault caught. The
+signoff/cmfb.toml, signoff/bias.toml and signoff/stage.toml. In the stage
+run of section 5 every row was met and three of the four faults were caught.
+The fault with the DAC halves swapped moves the output common mode 7.9 mV
+from vcm at tt, so the transfer bench refuses its record and
+function_typical gives no value. It is a listed miss in signoff/pending
+(design failure 1.31). The
 planted faults, each a patch applied to a copy of the project, are listed in
 the following table with the check that catches each.
 
@@ -531,9 +536,10 @@ the following table with the check that catches each.
      - the vrefn select of comparator 1 taken from one rail
      - logic_bench
 
-Under the small flip unit the model reads 4.35%, 3.92% and 4.39% at tt, slow
-and fast and the stage's own transfer 4.38%, 3.91% and 4.41%, so the model
-follows the netlist and the fault is caught on the model's own row. The logic
+Under the small flip unit the model reads 4.35%, 4.14% and 4.39% at tt, slow
+and fast and the stage's own transfer 4.39%, 4.17% and 4.41%, so the model
+follows the netlist
+and the fault is caught on the model's own row. The logic
 fault gives 592 mismatches over the RTL and the netlist.
 
 12. Limitations
@@ -542,15 +548,22 @@ fault gives 592 mismatches over the RTL and the netlist.
 The findings below are open, and each is written down in
 doc/design_failures.rst or signoff/pending.
 
-Level memory at slow
-    The transfer bench steps its levels upward. With the same 25 levels
-    interleaved in sign (`make transfer-order`, extracted, 2026-12-21) the gain
-    error reads 0.243%, 1.023% and 0.253% at tt, slow and fast, against
-    0.243%, 0.719% and 0.252% in ascending order. At slow the output still
-    holds up to 0.17 V of the previous residue when ph2 starts, and the loop's
-    slow pole-zero pairs carry it into the next residue, so for that input the
-    stage misses the 1.0% limit at slow. Wider output reset switches reached
-    0.951% and were not kept (design failure 1.26).
+Gain error on the worst predecessor
+    The project's goal of 0.5% gain error on the worst predecessor class is
+    missed at slow (section 5), within the specification's 1.0%. The refresh
+    capacitors of the CMFB still join the outputs in ph2 through switches that
+    are subthreshold at slow, and the smallest refresh capacitor that keeps
+    the output common mode within 5 mV of vcm at every corner leaves a tail
+    (design failure 1.30).
+
+Memory block
+    The memory block's predecessors set the previous input, decision and
+    residue together, its test levels follow one another in a fixed order
+    within a class, and the transfer bench has no mismatch. Memory that
+    follows the previous decision alone, memory from two levels back, and
+    common-mode history turned differential by mismatch are not measured.
+    The model's held_fraction is read from the stage's own transfer record
+    at the same corner, not from a block bench.
 
 Noise
     The noise rows are stretch rows and estimates. In the extracted run of

@@ -517,3 +517,33 @@ start-up is the cmstart bench's periods, against 15.
      - 4.5 / 1.6 / 5.2
      - 4 / 10 / 41
      - common mode missed at fast
+   * - 6.5 x 6.5 um (kept)
+     - 0.517%, 0.88 mV
+     - 4.4 / 1.2 / 4.1
+     - 4 / 8 / 7
+     - every row met
+
+The 6.5 x 6.5 um refresh capacitors (about 0.09 pF a side) were kept. The
+clean-clone CI run of 2026-12-21 reads the same figures (gain error 0.2454%,
+0.5165% and 0.2550%, residue memory 0.007, 0.875 and 0.009 mV at tt, slow and
+fast), with the common-mode loop at 52, 40 and 51 MHz and 97, 93 and
+94 degrees. The project's goal of 0.5% on the worst class is missed at slow
+by 0.017 pp, and the output common mode ends the prelude 4.4 mV from vcm at
+tt against the bench's 5 mV, so neither the tail nor the common mode has
+margin left in this CMFB. Removing the tail needs phase-2 transfer switches
+that conduct at slow (a boosted gate) or a CMFB whose refresh does not load
+the outputs in ph2, which changes the drawn CMFB.
+
+1.31 DAC fault refused by the prelude check
+-------------------------------------------
+
+In the clean-clone CI run of ac153df (2026-12-21) the planted fault with the
+two DAC halves on swapped selects was not caught. Under the fault the output
+common mode ends the transfer prelude 7.9 mV from vcm at tt, against 4.4 mV
+without it and the bench's 5 mV, so the transfer bench refuses the record
+and function_typical gives no value instead of failing. With the refresh
+capacitors at 10 x 10 um the same fault had passed the prelude check and
+failed function_typical. The common mode's offset grows about as the inverse
+of the refresh capacitance, so the smaller capacitors that cut the tail also
+took the margin of the prelude check. The fault stays in as a listed miss in
+signoff/pending.

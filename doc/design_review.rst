@@ -442,9 +442,12 @@ failing case, the fix and the run that covers it.
      - The transfer runs 4.35 us instead of 2.1 us, and the model bench
        simulates it again beside its own decks, which lengthens CI.
      - major
-     - Each bench's time was measured before it joined CI and the CI time
-       is recorded in the README.
-     - the clean-clone CI run
+     - Confirmed and not fixed. The transfer at slow took 3.7 minutes alone
+       before the change and 9.5 minutes after it with eight runs sharing
+       the 8 cores. The clean-clone CI run took 82 minutes while a schematic
+       run and the crossings shared the machine, over the 60-minute aim; the
+       model fault's three corners, one after another, are the longest part.
+     - the clean-clone CI run (README, section 2)
    * - DR-40
      - The predecessors of the memory block set the previous input, decision
        and residue together, a class's test levels always follow one another

@@ -23,6 +23,7 @@ FIGURES = [
     ("threshold", "low_error_mv", "threshold_low, nominal", "mV"),
     ("stress", "stress_mv", "sampler_stress", "mV"),
     ("transfer", "gain_error_pct", "gain_error", "%"),
+    ("transfer", "residue_memory_mv", "residue_memory", "mV"),
     ("transfer", "input_error_mv", "function_corners", "mV"),
 ]
 LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")

@@ -41,7 +41,7 @@ def main(log_path, png_path, title="tt"):
         residue.axvline(edge, color="grey", lw=0.5, ls=":")
     residue.set_xlabel("input (mV)")
     residue.set_ylabel("residue (mV)")
-    residue.set_title(f"Residue at {title}, schematic")
+    residue.set_title(f"Residue at {title}")
     residue.legend(fontsize=7)
     residue.grid(alpha=0.3)
 

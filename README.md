@@ -65,14 +65,14 @@ and the record of the port, are in doc/datasheet.rst. The table gives each
 row of the specification, and the project's own rows, at the three sign-off
 corners, in three columns a corner. It is written by
 scripts/datasheet_tables.py (`make datasheet-tables`) from the values.csv of
-two runs of 2026-12-21.
+two runs of 2026-12-21 on commit ac153df.
 
-- ext: `signoff run signoff/stage.toml` on the drawn opamp, CMFB and bias,
-  each simulated from Magic's C-only extraction with its parallel fingers
-  merged, while the sampler, comparators, CMFB capacitors and logic stay
-  schematic. This is the run that CI makes.
-- sch: `make schematic-values`, the same rows with every block from its
-  schematic and no wiring capacitance.
+- ext: the `signoff run signoff/stage.toml` of a clean-clone CI run, on the
+  drawn opamp, CMFB and bias, each simulated from Magic's C-only extraction
+  with its parallel fingers merged, while the sampler, comparators, CMFB
+  capacitors and logic stay schematic.
+- sch: `make schematic-values` (`signoff run -j 2 --only spec`), the same
+  rows with every block from its schematic and no wiring capacitance.
 - model: the model's own figure, from the model bench of the ext run, for the
   rows that the model predicts (gain error and noise).
 
@@ -104,8 +104,13 @@ Units are those of the limit column. Threshold rows give the mean minus and
 plus 3 sigma of the trip-point error over 30 fixed-seed mismatch samples.
 The logic and flow rows are read once, at tt. model_agreement is the
 difference between the model's gain error and the stage's own on the same
-netlists. cm_ugf, cm_startup, sampler_stress, model_gain_error and
-model_noise are rows of the project. cm_startup is the number of periods
+netlists, taken on the worst predecessor class. cm_ugf, cm_startup,
+sampler_stress, residue_memory, model_gain_error and model_noise are rows of
+the project. gain_error is the worst slope error over the ascending staircase
+and the three predecessor classes of the transfer bench's memory block, in
+which each test level follows -480 mV, 0 and +480 mV once, and
+residue_memory is the largest spread of one test level's residue over its
+three predecessors. cm_startup is the number of periods
 after a 1 us rail ramp until the output common mode stays within 5 mV of
 vcm, starting from empty CMFB capacitors. sampler_stress is the largest
 gate-source, gate-drain or drain-source voltage of any sampler device above
@@ -116,13 +121,14 @@ rows are stretch rows, printed and gating nothing.
 The drawn blocks are listed in the following table. Each has its own
 configuration, which holds zero DRC errors in the KLayout deck and Magic's
 full rules, an LVS match and one row on the extracted block, and CI runs
-them beside the stage. Their figures are those of the block runs of
-2026-12-21, and the blocks have not changed since.
+them beside the stage. Their figures are those of the block runs in the
+clean-clone CI run of commit ac153df (2026-12-21). The layouts did not change
+in that commit, but the benches' next-stage load and CMFB capacitors did.
 
 | block | script          | size (um)     | wiring | matching | row on the extracted block (tt / slow / fast) |
 |-------|-----------------|---------------|--------|----------|------------------------------------------------|
-| opamp | layout/opamp.tcl | 91.4 x 81.3  | 1542 fF | input pair common-centroid (ABBA) with dummies, M3:M4 interdigitated 1:2 with dummies, halves mirrored | phase_margin 74.7 / 78.5 / 71.2 deg |
-| cmfb  | layout/cmfb.tcl  | 10.6 x 17.2  | 50 fF | p and n halves mirrored about the centre, clocks on full-width rails | cm_phase_margin 88.4 / 91.1 / 86.4 deg |
+| opamp | layout/opamp.tcl | 91.4 x 81.3  | 1542 fF | input pair common-centroid (ABBA) with dummies, M3:M4 interdigitated 1:2 with dummies, halves mirrored | phase_margin 73.2 / 78.5 / 69.8 deg |
+| cmfb  | layout/cmfb.tcl  | 10.6 x 17.2  | 50 fF | p and n halves mirrored about the centre, clocks on full-width rails | cm_phase_margin 97.0 / 94.7 / 94.5 deg |
 | bias  | layout/bias.tcl  | 55.2 x 48.4  | 226 fF | MN1 and MN2 common-centroid (B B A B B) with dummies, replica devices together | bias_startup 0.14 / 0 / 0.26 us |
 
 Every drawn device keeps its schematic finger width, or for M6 and M8 of the
@@ -136,31 +142,33 @@ selects (function_typical), the flip bootstraps switched on from the input
 bootstraps' net (loop_ugf), one flip capacitor unit at the boost
 capacitors' size (model_gain_error), a via left out of each opamp mirror's gate (lvs, in
 signoff/opamp.toml) and a vrefn select taken from one comparator rail
-(logic_bench). Under the small flip unit the model reads 4.35%, 3.92% and
-4.39% at tt, slow and fast and the stage 4.38%, 3.91% and 4.41%, so the
-model follows the netlist (0.03, 0.01 and 0.02 pp apart) and the fault is
-caught on the model's own row.
+(logic_bench). Under the small flip unit the model reads 4.35%, 4.14% and
+4.39% at tt, slow and fast and the stage 4.39%, 4.17% and 4.41% (0.04, 0.03
+and 0.03 pp apart, clean-clone CI run of ac153df), so the model follows the
+netlist and the fault is caught
+on the model's own row.
 
-.ci/run on a clean clone of f1c1ff7, with shared/ beside it, an empty HOME
-and CI=true, alone on 8 cores, exited 0 in 37.1 minutes: 170 tests passed,
-signoff/stage.toml ended SIGNOFF PASS (rows 24.1 minutes with the three block
-configurations running beside it, faults 12.5 minutes), and opamp, cmfb and
-bias each ended SIGNOFF PASS, the layout fault caught. Its values.csv is
-identical to the ext run above. That is over CI's 30-minute aim, because the
-model bench runs the loop bench's DC search and the stage's transfer at each
-corner, about 8 minutes a corner, and the model fault runs its three corners
-one after another. The commits after f1c1ff7 change this paragraph and the
-datasheet's wording, and move code within the model without changing a
-figure (the model's 25-level and 4096-level figures were recomputed from the
-run's parameter files and are equal).
+.ci/run on a clean clone of ac153df, with shared/ beside it, an empty HOME
+and CI=true, ran for 82.1 minutes on 8 cores while a schematic run (2 jobs)
+and the crossings (3 jobs) shared the machine. The 199 tests passed; opamp,
+cmfb and bias each ended SIGNOFF PASS, the layout fault caught. In
+signoff/stage.toml every row passed (spec 22 of 22 in 43.8 minutes), but the
+fault with the two DAC halves swapped was not caught (faults 3 of 4 in 37.8
+minutes, design failure 1.31), so that run ended SIGNOFF FAIL. The fault is
+now a listed miss in signoff/pending, which turns the stage's verdict into
+SIGNOFF OPEN. That run is over CI's 60-minute aim. The transfer now
+simulates 4.35 us, the model bench simulates it again at each corner, and
+the model fault runs its three corners one after another, about 10 minutes
+each.
 
-Every row of the specification is met at every corner on its bench, and every
-part is built. One finding of the project stands open in signoff/pending:
-with the 25 levels interleaved in sign (`make transfer-order`, extracted,
-2026-12-21) the gain error at slow reads 1.023% against 0.719% in ascending
-order and the 1.0% limit, because the output still holds part of the
-previous residue when ph2 starts (design failure 1.26). The noise rows are
-stretch rows and miss 200 uVrms at tt and fast on the noise bench.
+Every row of the specification and of the project is met at every corner on
+its bench, and every part of the specification is built. Two findings of the
+project stand open in signoff/pending. The goal of 0.5% gain error on the
+worst predecessor class is missed at slow (0.5165%, within the 1.0% limit),
+because the CMFB's refresh capacitors still join the outputs in ph2 behind
+switches that are subthreshold at slow (design failures 1.28 to 1.30). The
+noise rows are stretch rows and miss 200 uVrms at tt and fast on the noise
+bench and at fast in the model.
 
 ## 3. Use
 
