@@ -215,6 +215,11 @@ comes from `make schematic-values` of the same commit on 2026-12-21
 (`signoff run -j 2 --only spec`), the same rows with every block from its
 schematic and no wiring capacitance. The model column holds the model's own figure (section 9) from
 the model bench of the extracted run, for the rows that the model predicts.
+The transfer bench runs a 25-level ascending staircase and then a memory
+block, in which each test level (0, +/-90, +/-200, +/-360 and +/-480 mV)
+follows -480 mV, 0 and +480 mV once. gain_error is the worst slope error over
+the staircase and the three predecessor classes, and residue_memory is the
+largest spread of one test level's residue over its predecessors.
 The threshold rows give the mean minus and plus 3 sigma of the trip-point
 error over 30 fixed-seed mismatch samples, and the logic and flow rows are
 read once, at tt. The noise row is an estimate, because ngspice has no
