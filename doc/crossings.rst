@@ -68,18 +68,27 @@ writes the table of section 2.
 2. Results
 ==========
 
-The figures below come from the schematic netlists, in one `make crossings`
-run of 2026-12-21 on 8 cores (signoff sim, each bench once, nominal devices).
-Every row was met at every crossing. The tightest figures are loop_ugf at
-ff, 105 C, 1.35 V with high passives (73.4 MHz against 45 MHz), gain_error
-at ff, 105 C, 1.35 V with low passives (0.45% against 1%) and
-sampler_stress at fs, -40 C, 1.35 V (46.0 mV against 50 mV). The threshold
-bench ran without mismatch, so its figures show only the search's 0.2 mV
-grid about a trip point that sits on the nominal threshold.
+The figures below come from the drawn opamp, CMFB and bias, simulated from
+their merged extractions, with the sampler, comparators, CMFB capacitors and
+logic schematic. They were taken with the refresh capacitors of 6.5 x 6.5 um
+and the transfer bench's memory block, in `signoff sim` runs of
+benches/crossings.toml on 2026-12-21 (each bench once, nominal devices). The
+benches of `make crossings` were split over three run folders, which were
+merged for the table, and the session ended before every run had finished:
+a figure that no run printed is shown as none. The loop bench at ff, -40 C,
+1.95 V was still in its DC search after 17 minutes when the session ended,
+and the stress bench there had not finished either, so neither figure was
+taken. Every figure that was
+printed meets its row. The tightest are the transfer's output common mode at
+ff, -40 C, 1.95 V (4.9 mV from vcm at the end of the prelude, against the
+bench's 5 mV), gain_error at ff, 105 C, 1.35 V with low passives (0.55%
+against 1%), and residue_memory at the same crossing (0.14 mV against
+1.0 mV). The threshold bench runs without mismatch, so its figures show only
+the search's grid about a trip point that sits on the nominal threshold.
 
-An earlier run of the same benches, with the bootstrap devices MB4 at
-1/0.15 um and MB5 at 2 um, missed sampler_stress at sf, -40 C, 1.35 V
-(63.9 mV) and at ff, -40 C, 1.95 V (109.8 mV). The sampler was mended as
-design failure 1.16 records, and the run below is the one after the mend.
+An earlier run on the schematic, before the layouts, met every row after the
+sampler mend of design failure 1.16, which an even earlier run had shown
+missing sampler_stress at sf, -40 C, 1.35 V (63.9 mV) and at ff, -40 C,
+1.95 V (109.8 mV).
 
 .. include:: crossings_table.rst

@@ -20,61 +20,61 @@
      - 0
      - 0
      - 0
-     - 0.2773
+     - 0.2705
    * - bias_phase_margin
      - deg
-     - 98.63
-     - 96.9
-     - 94.56
-     - 96.53
-     - 91.75
-     - 98.09
-     - 85.01
+     - 96.63
+     - 95.88
+     - 93.35
+     - 95.87
+     - 89.72
+     - 95.5
+     - 83.06
    * - loop_ugf
      - MHz
-     - 156.7
-     - 120.5
-     - 73.41
-     - 87.59
-     - 103.7
-     - 115.8
-     - 109.3
+     - 136.4
+     - 121.5
+     - 75.62
+     - 92.21
+     - 94.42
+     - 108.5
+     - none
    * - phase_margin
      - deg
-     - 72.06
-     - 75.14
-     - 79.77
-     - 79.9
-     - 76.89
-     - 79.68
-     - 73.87
+     - 71.41
+     - 71.6
+     - 77.03
+     - 76.02
+     - 73.02
+     - 75.59
+     - none
    * - cm_ugf
      - MHz
-     - 59.73
-     - 64.34
-     - 51.9
-     - 79.8
-     - 69.64
-     - 69.84
-     - 91.01
+     - 51.63
+     - 40.76
+     - 34.37
+     - 59.42
+     - 43.74
+     - 44.68
+     - 57.89
    * - cm_phase_margin
      - deg
-     - 84.08
-     - 86.1
-     - 90.49
-     - 84.78
-     - 87.71
-     - 80.46
-     - 93.36
+     - 88.64
+     - 93.23
+     - 95.74
+     - 95.68
+     - 94.95
+     - 93.88
+     - 99.11
    * - cm_startup
      - periods
+     - 8
+     - 7
+     - 7
+     - 9
      - 3
      - 3
      - 4
-     - 4
-     - 2
-     - 2
-     - 2
    * - threshold_high, nominal
      - mV
      - -0.1953
@@ -95,28 +95,37 @@
      - 0.1953
    * - sampler_stress
      - mV
-     - 43.05
-     - 36.48
-     - 28.76
-     - 32.54
-     - 46
-     - 38.14
-     - 37.85
+     - 42.99
+     - 35.42
+     - 28.41
+     - 33.45
+     - 45.25
+     - 37.06
+     - none
    * - gain_error
      - %
-     - 0.2949
-     - 0.4502
-     - 0.4483
-     - 0.4356
-     - 0.2661
-     - 0.3057
-     - 0.2728
+     - 0.3007
+     - 0.546
+     - 0.4991
+     - 0.428
+     - 0.2905
+     - 0.3415
+     - 0.2801
+   * - residue_memory
+     - mV
+     - 0.108
+     - 0.1428
+     - 0.1001
+     - 0.1091
+     - 0.0245
+     - 0.0772
+     - 0.007
    * - function_corners
      - mV
-     - 0.697
-     - 1.217
-     - 1.14
-     - 0.993
-     - 0.609
-     - 0.812
-     - 0.644
+     - 0.681
+     - 1.355
+     - 1.209
+     - 1.005
+     - 0.6611
+     - 0.8406
+     - 0.6807

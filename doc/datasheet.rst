@@ -199,8 +199,9 @@ The sign-off corners are given in the following table.
      - low
 
 Each block's shortest bench was also run at seven crossings of process, rail,
-temperature and passives on the schematic (doc/crossings.rst), and every row
-was met there. The crossings were not run again on the drawn blocks.
+temperature and passives on the drawn opamp, CMFB and bias (doc/crossings.rst).
+Every figure printed there meets its row. The loop and stress benches at
+ff, -40 C, 1.95 V had not finished when the table was written.
 
 5. Electrical Characteristics
 =============================
@@ -576,7 +577,8 @@ Noise
     165 and 230 uVrms at tt, slow and fast, against 200 uVrms.
 
 Checks not made
-    The crossings were run on the schematic before the layouts and not again.
+    Some crossing runs on the drawn blocks had not finished when the crossing
+    table was written (doc/crossings.rst).
     Antenna, density, wire resistance and current density of the analog
     layouts are not checked. The sampler, comparators and CMFB capacitors are
     not drawn.

@@ -325,9 +325,9 @@ with the failing case, the fix and the run that covers each.
        sign (`make transfer-order`, benches/records.toml). It confirmed the
        case on the stage itself: at slow the gain error reads 1.023%
        interleaved against 0.719% ascending, over the 1.0% limit. Not
-       repaired yet (design failure 1.26); the finding stands in
-       signoff/pending.
-     - make transfer-order (recorded in design failure 1.26)
+       repaired then (design failure 1.26). The memory block of DR-31 has
+       since replaced the interleaved order and its make target.
+     - transfer bench memory block (DR-31)
    * - DR-28
      - A comparator left with both rails high counted as low in the code but
        opened both reference switches of its half, so for Vin = 125 mV the
