@@ -118,6 +118,8 @@ def levels(record, period, prelude, count, vdd):
             "vin": value_at(record, "vin", start + SAMPLE_AT),
             "vres": value_at(record, "vres", start + RESIDUE_AT),
             "vref": value_at(record, "vref", start + RESIDUE_AT),
+            "cm": (value_at(record, "vocm", start + RESIDUE_AT)
+                   - value_at(record, "vcm", start + RESIDUE_AT)),
             "d": code_of(value_at(record, "code1", start + period + CODE_AT),
                          value_at(record, "code0", start + period + CODE_AT), vdd),
         })
@@ -141,6 +143,11 @@ def check_prelude(settle):
     if abs(settle[-1]) > CM_LIMIT:
         raise RecordError(f"output common mode {settle[-1] * 1e3:.2f} mV from vcm "
                           "at the end of the prelude")
+
+
+def cm_worst_mv(rows):
+    """Largest distance of the output common mode from vcm over the levels."""
+    return max(abs(row["cm"]) for row in rows) * 1e3
 
 
 def prelude_cm(record, period, prelude):
@@ -274,6 +281,7 @@ def main(argv=None):
         return 1
 
     print(f"cm_error_mv = {abs(settle[-1]) * 1e3:.3f}")
+    print(f"cm_worst_mv = {cm_worst_mv(rows):.3f}")
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
     print(f"power_mw = {power:.4f}")

@@ -45,10 +45,11 @@ def ideal(vin):
 
 
 def write_record(path, gains=(2.0, 2.0, 2.0), offset=0.0, cm_error=0.0,
-                 swap_code=False, header=None, current=1e-3, memory=None):
+                 swap_code=False, header=None, current=1e-3, memory=None, cm_of=None):
     """Piecewise-constant record: each level held for one period after the prelude.
 
-    memory(previous input) adds to each residue a term set by the level before.
+    memory(previous input) adds to each residue a term set by the level before,
+    and cm_of(residue) adds to the output common mode during a level.
     """
     step = 0.5e-9
     total = (PRELUDE + len(SEQUENCE) + 1) * PERIOD
@@ -58,6 +59,7 @@ def write_record(path, gains=(2.0, 2.0, 2.0), offset=0.0, cm_error=0.0,
     code1 = np.zeros_like(time)
     code0 = np.zeros_like(time)
     previous = 0.0
+    vocm = VCM + cm_error + 0 * time
     for index, level in enumerate(SEQUENCE):
         start = (PRELUDE + index) * PERIOD
         d = decide(level)
@@ -67,6 +69,8 @@ def write_record(path, gains=(2.0, 2.0, 2.0), offset=0.0, cm_error=0.0,
         if memory:
             vres[inside] += memory(previous)
         previous = level
+        if cm_of:
+            vocm[inside] += cm_of(vres[inside][0])
         code = d + 1
         if swap_code:
             code = 2 - code
@@ -74,7 +78,7 @@ def write_record(path, gains=(2.0, 2.0, 2.0), offset=0.0, cm_error=0.0,
         code1[registered] = VDD * (code >> 1)
         code0[registered] = VDD * (code & 1)
     columns = {
-        "time": time, "vin": vin, "vres": vres, "vocm": VCM + cm_error + 0 * time,
+        "time": time, "vin": vin, "vres": vres, "vocm": vocm,
         "vcm": VCM + 0 * time, "vref": VREF + 0 * time, "code1": code1, "code0": code0,
         "ivdd": -current + 0 * time,
     }
@@ -241,6 +245,33 @@ def test_no_memory_block_fails():
             for level in LEVELS]
     with pytest.raises(post.RecordError):
         post.memory_classes(rows, len(LEVELS))
+
+
+def test_common_mode_offset_reads_at_every_level(tmp_path, capsys):
+    status, found = run(write_record(tmp_path / "r.dat", cm_error=0.002), capsys)
+    assert status == 0
+    assert found["cm_worst_mv"] == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("slope", [0.01, -0.01])
+def test_common_mode_worst_follows_the_largest_residue(tmp_path, capsys, slope):
+    # 10 mV of common mode a volt of residue, either sign: the worst level is
+    # the one with the largest residue, 0.47 V in gives 0.44 V out.
+    status, found = run(write_record(tmp_path / "r.dat", cm_error=-0.001,
+                                     cm_of=lambda vres: slope * abs(vres)), capsys)
+    assert status == 0
+    largest = max(abs(ideal(level)) for level in SEQUENCE)
+    assert largest == pytest.approx(0.46)
+    assert found["cm_worst_mv"] == pytest.approx(abs(-1.0 + slope * 1e3 * largest), abs=1e-3)
+
+
+def test_common_mode_of_the_prelude_alone_is_not_the_worst(tmp_path, capsys):
+    # The prelude's common mode is its own figure; the levels sit at vcm.
+    status, found = run(write_record(tmp_path / "r.dat", cm_error=0.003,
+                                     cm_of=lambda vres: -0.003), capsys)
+    assert status == 0
+    assert found["cm_error_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert found["cm_worst_mv"] == pytest.approx(0.0, abs=1e-3)
 
 
 # ------------------------------------------------------------------------------
