@@ -74,11 +74,11 @@ logic schematic. They were taken with the refresh capacitors of 6.5 x 6.5 um
 and the transfer bench's memory block, in `signoff sim` runs of
 benches/crossings.toml on 2026-12-21 (each bench once, nominal devices). The
 benches of `make crossings` were split over three run folders, which were
-merged for the table, and the session ended before every run had finished:
-a figure that no run printed is shown as none. The loop bench at ff, -40 C,
-1.95 V was still in its DC search after 17 minutes when the session ended,
-and the stress bench there had not finished either, so neither figure was
-taken. Every figure that was
+merged for the table. The loop bench at ff, -40 C, 1.95 V finished in the
+third folder after the table was first written (112.8 MHz, 71.7 deg), and
+the stress bench there, which had not finished, was run again alone with the
+same configuration and netlists (38.7 mV, 10.4 minutes); the table was then
+written again from the merged folders. Every figure that was
 printed meets its row. The tightest are the transfer's output common mode at
 ff, -40 C, 1.95 V (4.9 mV from vcm at the end of the prelude, against the
 bench's 5 mV), gain_error at ff, 105 C, 1.35 V with low passives (0.55%

@@ -38,7 +38,7 @@
      - 92.21
      - 94.42
      - 108.5
-     - none
+     - 112.8
    * - phase_margin
      - deg
      - 71.41
@@ -47,7 +47,7 @@
      - 76.02
      - 73.02
      - 75.59
-     - none
+     - 71.74
    * - cm_ugf
      - MHz
      - 51.63
@@ -101,7 +101,7 @@
      - 33.45
      - 45.25
      - 37.06
-     - none
+     - 38.66
    * - gain_error
      - %
      - 0.3007

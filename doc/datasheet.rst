@@ -200,8 +200,9 @@ The sign-off corners are given in the following table.
 
 Each block's shortest bench was also run at seven crossings of process, rail,
 temperature and passives on the drawn opamp, CMFB and bias (doc/crossings.rst).
-Every figure printed there meets its row. The loop and stress benches at
-ff, -40 C, 1.95 V had not finished when the table was written.
+Every figure there meets its row. The tightest is the transfer's output
+common mode at ff, -40 C, 1.95 V, 4.9 mV from vcm at the end of the prelude
+against the bench's 5 mV.
 
 5. Electrical Characteristics
 =============================
@@ -514,7 +515,7 @@ run of section 5 every row was met and three of the four faults were caught.
 The fault with the DAC halves swapped moves the output common mode 7.9 mV
 from vcm at tt, so the transfer bench refuses its record and
 function_typical gives no value. It is a listed miss in signoff/pending
-(design failure 1.31). The
+(design failures 1.31 and 1.32). The
 planted faults, each a patch applied to a copy of the project, are listed in
 the following table with the check that catches each.
 
@@ -562,6 +563,15 @@ Gain error on the worst predecessor
     the output common mode within 5 mV of vcm at every corner leaves a tail
     (design failure 1.30).
 
+Output common mode
+    The output common mode moves with the residue: in a private extracted
+    run at tt it sits 4.4 mV from vcm at zero input and 7.6 mV at a +461 mV
+    residue (design failure 1.32). The transfer bench checks 5 mV at zero
+    input only. The offset comes from the charge that the CMFB's
+    transmission gates inject; with ideal switches the same stage stays
+    within 2 mV at every corner on its schematic. This is why the fault with
+    the DAC halves swapped is refused instead of caught.
+
 Memory block
     The memory block's predecessors set the previous input, decision and
     residue together, its test levels follow one another in a fixed order
@@ -573,12 +583,12 @@ Memory block
 
 Noise
     The noise rows are stretch rows and estimates. In the extracted run of
-    section 5 the noise bench reads 211, 180 and 258 uVrms and the model 190,
-    165 and 230 uVrms at tt, slow and fast, against 200 uVrms.
+    section 5 the noise bench reads 217, 180 and 267 uVrms and the model 196,
+    165 and 237 uVrms at tt, slow and fast, against 200 uVrms.
 
 Checks not made
-    Some crossing runs on the drawn blocks had not finished when the crossing
-    table was written (doc/crossings.rst).
+    The crossings ran each bench once at nominal devices, without mismatch
+    (doc/crossings.rst).
     Antenna, density, wire resistance and current density of the analog
     layouts are not checked. The sampler, comparators and CMFB capacitors are
     not drawn.

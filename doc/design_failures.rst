@@ -547,3 +547,110 @@ failed function_typical. The common mode's offset grows about as the inverse
 of the refresh capacitance, so the smaller capacitors that cut the tail also
 took the margin of the prelude check. The fault stays in as a listed miss in
 signoff/pending.
+
+1.32 Output common mode set by the CMFB switches' charge
+--------------------------------------------------------
+
+The prelude check of design failure 1.31 reads the output common mode at zero
+input only. Private ``signoff sim`` runs of one deck (16 periods at zero
+input, then 8 at +0.48 V and 8 at -0.48 V; the common mode minus vcm read at
+47.5 ns of the period, the instant at which the transfer bench reads the
+residue; 2026-12-21) show that the common mode also moves with the residue,
+and where the offset comes from. Figures in mV, zero / +0.48 V / -0.48 V:
+
+============================================  =====================  =====================  =====================
+netlist                                       tt                     slow                   fast
+============================================  =====================  =====================  =====================
+extracted opamp, CMFB and bias, as landed     -4.36 / -7.58 / -5.88  -1.15 / -3.21 / -3.25  +4.09 / +4.61 / +4.67
+the same, ideal 100 ohm switches beside all   -7.49 / -9.79 / -10.0  -2.09 / -2.10 / -2.12  -0.72 / +3.02 / +2.41
+eight gates (their charge still injected)
+schematic, as landed                          -2.92 / -4.39 / -3.11  -0.58 / -2.30 / -2.33  +2.56 / +4.44 / +5.33
+schematic, gates replaced by ideal 200 ohm    -1.95 / -2.02 / -2.02  -0.83 / -0.74 / -0.73  +0.91 / +0.76 / +0.75
+switches (no channel charge)
+============================================  =====================  =====================  =====================
+
+- With switches that carry no channel charge the common mode sits within
+  2 mV of vcm at every corner and does not move with the residue, and the ph1
+  common mode is within 0.8 mV of vcm (against -11, +5 and -30 mV as
+  landed). So the offset, its spread over the corners and its dependence on
+  the residue all come from the charge that the eight transmission gates
+  inject. The largest kick read is at cmc: it rises by about 10 mV at the
+  end of each ph2 (1.1067 to 1.116 V at tt, extracted), the ph1 common mode
+  follows it, and the common mode then settles back in ph2 with a tail of
+  about 16 ns that the residue instant does not wait out. Which gate gives
+  most of the charge was not split out; the size changes below show that no
+  single one does.
+- At tt the landed stage puts its common mode 7.6 mV from vcm at a +461 mV
+  residue. The 5 mV of the transfer bench's prelude check is therefore met
+  only at zero input, and the swapped-DAC fault, which makes a 496 mV
+  residue at zero input, is refused rather than caught.
+- Holding pb_casc, nb_casc or pb_src with 1 F changed the extracted figures
+  by under 0.6 mV at tt and fast, so the bias lines are not the cause.
+
+Sizes and capacitors tried on the schematic, same deck (zero / +0.48 V /
+-0.48 V, mV):
+
+==========================================  =====================  =====================  =====================
+change in the CMFB                          tt                     slow                   fast
+==========================================  =====================  =====================  =====================
+every PMOS W 8 to 4 um                      -3.12 / -5.42 / -6.19  -0.10 / -2.20 / -2.23  +0.26 / +0.12 / -0.29
+every PMOS W 8 to 2 um                      -2.51 / -5.19 / -5.22  +0.58 / -0.48 / -0.45  +1.51 / +1.46 / +1.42
+cmc- and pb_out-side PMOS W 2 um            -2.60 / -4.48 / -4.61  -0.46 / -3.32 / -3.38  +1.01 / +1.35 / +1.58
+every NMOS W 4 to 8 um                      -5.43 / -22.1 / -20.9  -1.47 / -0.72 / -0.72  +1.95 / +5.38 / +6.12
+PMOS dummies W 4 um on the four refresh     +4.79 / +2.20 / +2.04  +1.94 / -0.05 / -0.08  -2.72 / -5.44 / -5.17
+plates and on cmc
+the same dummies at W 2 um                  -1.09 / -3.04 / -3.26  +0.78 / -1.08 / -1.11  +2.74 / +1.51 / +2.46
+dummy on cmc only, W 4 um                   -3.57 / -7.03 / -5.89  -0.59 / -2.30 / -2.32  +1.44 / +0.03 / +0.83
+dummies on the four plates only, W 4 um     +6.83 / +5.82 / +5.78  +1.94 / -0.13 / -0.09  +3.18 / +1.83 / +2.29
+sense capacitors 5 x 5 um                   -3.38 / -4.88 / -3.60  -0.71 / -2.28 / -2.28  +2.85 / +3.65 / +4.48
+sense capacitors 6 x 6 um                   -3.14 / -4.62 / -3.33  -0.56 / -2.30 / -2.31  +3.33 / +4.12 / +4.96
+sense capacitors 9 x 9 um                   -1.84 / -3.94 / -2.79  -2.53 / -2.34 / -2.35  +6.79 / +5.18 / +5.87
+sense and refresh capacitors 5 x 5 um       -3.63 / -5.35 / -3.22  -1.03 / -1.14 / -1.16  +5.21 / +8.61 / +9.48
+dummies W 4 um on rpt and rnt only          -9.08 / -11.1 / -10.5  -0.56 / -2.41 / -2.45  -14.8 / -18.2 / -17.6
+the same with a W 8 um dummy on cmc         -11.5 / -15.7 / -15.2  -0.55 / -2.41 / -2.44  -25.4 / -28.9 / -28.0
+half-size dummies on every plate (W 4 um)   +2.80 / -0.02 / -0.17  +1.92 / -0.04 / -0.07  -10.5 / -13.0 / -12.5
+and on cmc (W 8 um)
+dummies W 4 um on rpb and rnb only          +11.2 / +10.0 / +9.96  +1.89 / +0.05 / +0.02  +29.3 / +29.2 / +30.4
+the same with a W 8 um dummy on cmc         +8.16 / +4.56 / +4.34  +1.83 / +0.05 / +0.03  +16.6 / +16.0 / +16.1
+ph1 gates at a quarter (NMOS 1, PMOS 2 um)  +13.0 / +13.7 / +13.8  -25.0 / -29.9 / -30.1  -4.52 / -1.70 / -1.35
+the same and the cmc-side gates too         +3.82 / +4.34 / +4.02  -3.82 / -13.2 / -13.5  -7.96 / -6.73 / -6.56
+==========================================  =====================  =====================  =====================
+
+The capacitors move the tt figure by about a millivolt and worsen fast, so
+the schematic leaf alone cannot mend it. Dummies on single nodes move the
+figures by 6 to 30 mV, in directions that differ between the corners, so
+the landed offset is a small difference of large charges. Half-size dummies
+on every switched plate and on cmc, the usual cancelling set, centre tt and
+slow and take the residue's effect away there, but put fast at -10.5 mV. Smaller refresh gates do not
+finish charging the refresh capacitors at slow (-25 mV). The gates near
+vdd - 0.55 V (pb_out and cmc) and at vcm have too little drive at slow to be
+made small, and too much charge at fast to be left large. The mend needs switches that carry little charge and still conduct at slow,
+which means a gate drive above the rail, as the sampler's input and flip
+switches have. A first look on the schematic replaced the eight gates by
+single nfet_01v8_lvt of W 0.42 um, L 0.15 um, whose gates ideal sources
+(ngspice B sources) hold at their source plus vdd during their phase and at
+vss outside it:
+
+==========================================  =====================  =====================  =====================
+CMFB on the schematic                       tt                     slow                   fast
+==========================================  =====================  =====================  =====================
+eight ideally bootstrapped NMOS, landed     -1.62 / -1.72 / -1.68  -0.90 / -0.81 / -0.82  +2.81 / +2.59 / +2.57
+capacitors
+the same with every CMFB capacitor          -1.65 / -1.77 / -1.74  -0.85 / -0.71 / -0.71  +3.02 / +2.88 / +2.86
+12 x 12 um
+bootstrapped NMOS at vcm and the outputs,   -1.86 / -1.79 / -1.83  -196 / -139 / -117     +2.06 / +1.87 / +1.88
+PMOS-only W 1 um at pb_out and cmc
+==========================================  =====================  =====================  =====================
+
+On the transfer bench (schematic, private ``signoff sim`` runs) the eight
+ideally bootstrapped switches with the landed capacitors give gain_error
+0.381% and residue_memory 0.375 mV at slow (0.456% and 0.727 mV with the
+landed gates on the same netlists, make schematic-values on ac153df), and
+0.234% and 0.007 mV at tt; the output common mode stays within 1.8 mV of
+vcm over every level at both. With 12 x 12 um capacitors slow reads 0.578%
+and 1.39 mV, so the capacitors stay small. A PMOS alone at pb_out and cmc
+does not refresh at slow. The ideal gate sources stand for bootstrap
+circuits that are not designed yet: their own charge, leakage and stress are
+not in these figures. A bootstrapped CMFB changes the drawn CMFB and the
+plan's switch table, so it goes to review first; until it is built the
+fault stays a listed miss.

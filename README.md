@@ -138,8 +138,9 @@ finger width (design failure 1.18). The wiring column is Magic's total
 wiring capacitance.
 
 The planted faults are each a patch that sign-off applies to a copy of the
-project, and all were caught in the runs above: the two DAC halves on swapped
-selects (function_typical), the flip bootstraps switched on from the input
+project. Four of the five were caught in the runs above; the two DAC halves
+on swapped selects (function_typical) were not, as the next paragraph says.
+The others are the flip bootstraps switched on from the input
 bootstraps' net (loop_ugf), one flip capacitor unit at the boost
 capacitors' size (model_gain_error), a via left out of each opamp mirror's gate (lvs, in
 signoff/opamp.toml) and a vrefn select taken from one comparator rail
@@ -233,7 +234,7 @@ signoff/pending the verdict is SIGNOFF OPEN.
 | doc/datasheet.rst        | the stage's datasheet: function, ports, conditions, characteristics, curves, layout, logic, model, port record |
 | doc/design_review.rst    | review findings, their fixes and the run that covers each |
 | doc/design_failures.rst  | design failures met, with cause and fix |
-| doc/crossings.rst        | block benches at the crossing corners, schematic, `make crossings` |
+| doc/crossings.rst        | block benches at the crossing corners, drawn blocks extracted, `make crossings` |
 | doc/plots/transfer_tt.png | residue against input at tt, extracted run, transfer bench |
 | doc/plots/loop_gain.png, bias_startup.png, threshold_spread.png | datasheet curves from the extracted run, `make datasheet-plots` |
 | doc/plots/model_residue_tt.png | model residue over 4096 levels at tt, `make model-records` |
