@@ -467,3 +467,112 @@ failing case, the fix and the run that covers it.
        class. The transfer bench has no mismatch, so at its nominal
        thresholds every test level is at least 35 mV from a threshold.
      - tests/test_transfer_post.py (missing region fails)
+
+5. Fifth round
+==============
+
+The output common mode's offset comes from the charge of the CMFB's
+transmission gates (design failure 1.32). The plan put to review replaces
+each of the eight gates by a single nfet_01v8_lvt of W 0.42 um, L 0.15 um
+with a bootstrapped gate, a booster of the sampler's kind for each switch,
+the CMFB capacitors as landed and the boost capacitors in cmfb_caps. Its only
+support is a schematic run with ideal gate sources (design failure 1.32).
+One reviewer had only the requirements and that plan. Nothing of it is
+built, so every finding below is open and no run covers it yet; the figures
+in the failing cases are the reviewer's hand estimates, not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Covered by
+   * - DR-42
+     - Each booster draws the charge of its boosted gate net from the node
+       its bottom plate joins, and none returns. On cmc, which only the
+       refresh restores, an estimated 7 to 18 fC a switch a cycle at fast
+       would move the common mode by tens of millivolts. The ideal gate
+       sources draw nothing, so the run of design failure 1.32 cannot show
+       it.
+     - major
+     - Reference the cmc-side boosters to pb_out; integrate the current into
+       cmc over a cycle with transistor-level boosters.
+     - none yet
+   * - DR-43
+     - The same charge loads pb_out (a replica line, undecoupled) at each ph1
+       start and the outputs at each ph2 start; a pb_out that has not
+       settled in 23 ns refreshes Cr to a wrong level, and unequal boosters
+       give a differential kick.
+     - major
+     - The same run with pb_out's own source impedance.
+     - none yet
+   * - DR-44
+     - A gate at node + vdd on a node near vdd - 0.55 V reaches about
+       3.55 V at fast. The rule that a boosted gate never exceeds its source
+       by more than vdd does not bound Vgd at closing (the Cr plate still at
+       the last residue), gate-to-bulk, the discharge device's Vds, or the
+       booster PMOS's Vsg; a booster n-well tied to vdd would forward-bias.
+     - major
+     - Extend the stress bench to every terminal pair and junction of each
+       booster device at every corner and during start-up.
+     - none yet
+   * - DR-45
+     - At power-up cmc is undefined, gates can reach 2 vdd on outputs driven
+       to the rail, cmc can be coupled past a rail, both phases' switches
+       can be on before the clocks run, and boost capacitors start empty.
+     - major
+     - Power-up transients at both extreme corners with 1 and 10 us ramps,
+       clocks early and late, cmc from 0 and from vdd.
+     - none yet
+   * - DR-46
+     - A real booster gives about (Cb vdd - Cg Vn)/(Cb + Cg) of gate drive,
+       body effect at a 0.78 V source lowers the overdrive further, and the
+       0.06 pp that extraction added before would take 0.381% towards the
+       0.5% goal.
+     - major
+     - Transistor-level boosters with bottom-plate and routing parasitics,
+       read at slow on the transfer bench.
+     - none yet
+   * - DR-47
+     - The cmc-side boosters' bottom-plate NMOS leaks from cmc in ph1 at ff,
+       105 C (an estimated 10 to 100 nA, 1 to 15 mV of common mode).
+     - major
+     - An operating point in the ph1 state at fast, current into cmc.
+     - none yet
+   * - DR-48
+     - The 2 ns non-overlap must hold through corner-dependent booster
+       delays; the CMFB's ph2 switches opening before the next stage samples
+       put their charge and feedthrough on the held residue; the cmc side
+       should open before the output side.
+     - major
+     - Every gate edge against the next-stage sampler's at each corner,
+       with a skew sweep of +/-0.5 ns.
+     - none yet
+   * - DR-49
+     - Eight nets swinging to 3.55 V beside cmc and the Cr plates couple
+       about 2 mV a 0.1 fF; the boost capacitors' parasitics stay outside
+       extraction in the schematic leaf; each booster needs its own n-well,
+       and the device count goes from 16 to about 72.
+     - minor
+     - Layout with shields and mirrored halves; the extraction read with
+       the boosters drawn.
+     - none yet
+   * - DR-50
+     - Booster power (an estimated 10 to 20 uW) and the added load on the
+       shared clock edges.
+     - minor
+     - Power row and clock edge rates read on the changed stage.
+     - none yet
+   * - DR-51
+     - Threshold spread of a 0.42 um device gives unequal on-resistance
+       between the halves, on the doublet the change aims at.
+     - minor
+     - A mismatch run of the loop bench on the changed CMFB.
+     - none yet
+
+The reviewer's advice was to run transistor-level boosters (with the
+cmc-side ones referenced to pb_out as a variant) and the power-up
+transients before any layout. The landed CMFB stays until then.
