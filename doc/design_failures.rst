@@ -652,5 +652,35 @@ and 1.39 mV, so the capacitors stay small. A PMOS alone at pb_out and cmc
 does not refresh at slow. The ideal gate sources stand for bootstrap
 circuits that are not designed yet: their own charge, leakage and stress are
 not in these figures. A bootstrapped CMFB changes the drawn CMFB and the
-plan's switch table, so it goes to review first; until it is built the
-fault stays a listed miss.
+plan's switch table, so it went to review (design review, fifth round);
+until it is built the fault stays a listed miss.
+
+After the review, boosters of the sampler's kind were put in place of the
+ideal sources (a 5 x 5 um boost capacitor, the sampler's booster devices at
+small widths, clocked from the sampler's own booster clocks, 1 to 2 fF of
+estimated wiring on each booster node; private runs at tt on the
+schematic, same deck). The node that each booster's bottom plate follows
+decides the result, as DR-42 and DR-43 foresaw:
+
+=============================================  =====================
+booster reference                              tt (mV, zero / + / -)
+=============================================  =====================
+cmc-side boosters on cmc, the others on their  +911 / +913 / +913
+own nodes
+cmc-side boosters on pb_out                    +61.0 / +64.5 / +62.7
+pb_out- and cmc-side boosters on vcm           -6.86 / -6.24 / -6.10
+every booster on vcm                           -6.92 / -6.38 / -6.11
+=============================================  =====================
+
+On cmc the boosters drain the node that only the refresh restores. On pb_out
+each phase start pulls the line down by about 80 mV, and it recovers with a
+time constant of about 20 ns, so the refresh capacitors take a level that
+has not settled. On vcm, which the bench drives through 50 ohm, the common
+mode no longer follows the residue (within 0.8 mV), but it sits 6.9 mV from
+vcm: the switches' own channel charge and the boosted gates' overlap, which
+a landed design would have to balance between the two plates of each
+refresh capacitor. With every booster on vcm the output switches' gates sit
+up to 0.25 V more than vdd above an output at vcm - 0.25 V, which the plan's
+rule for boosted gates forbids, so the output-side boosters stay on the
+outputs. The slow and fast corners and the transfer bench were not run on
+these variants.

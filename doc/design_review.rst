@@ -478,8 +478,9 @@ with a bootstrapped gate, a booster of the sampler's kind for each switch,
 the CMFB capacitors as landed and the boost capacitors in cmfb_caps. Its only
 support is a schematic run with ideal gate sources (design failure 1.32).
 One reviewer had only the requirements and that plan. Nothing of it is
-built, so every finding below is open and no run covers it yet; the figures
-in the failing cases are the reviewer's hand estimates, not simulated.
+built, so every finding below is open; the figures in the failing cases are
+the reviewer's hand estimates. DR-42 and DR-43 were then run with
+transistor-level boosters on the schematic and confirmed.
 
 .. list-table::
    :header-rows: 1
@@ -500,7 +501,8 @@ in the failing cases are the reviewer's hand estimates, not simulated.
      - major
      - Reference the cmc-side boosters to pb_out; integrate the current into
        cmc over a cycle with transistor-level boosters.
-     - none yet
+     - Confirmed, not fixed: with boosters on cmc the common mode ended
+       911 mV from vcm at tt (private run, design failure 1.32)
    * - DR-43
      - The same charge loads pb_out (a replica line, undecoupled) at each ph1
        start and the outputs at each ph2 start; a pb_out that has not
@@ -508,7 +510,10 @@ in the failing cases are the reviewer's hand estimates, not simulated.
        give a differential kick.
      - major
      - The same run with pb_out's own source impedance.
-     - none yet
+     - Confirmed, not fixed: with the cmc-side boosters on pb_out the line
+       dips about 80 mV at each phase start and the common mode ends 61 mV
+       from vcm at tt; with every booster on vcm, 6.9 mV (private runs,
+       design failure 1.32)
    * - DR-44
      - A gate at node + vdd on a node near vdd - 0.55 V reaches about
        3.55 V at fast. The rule that a boosted gate never exceeds its source
