@@ -566,8 +566,10 @@ Gain error on the worst predecessor
 Output common mode
     The output common mode moves with the residue: in a private extracted
     run at tt it sits 4.4 mV from vcm at zero input and 7.6 mV at a +461 mV
-    residue (design failure 1.32). The transfer bench checks 5 mV at zero
-    input only. The offset comes from the charge that the CMFB's
+    residue (design failure 1.32). The transfer bench checks 5 mV at the end
+    of its prelude, at zero input, and prints as cm_worst_mv the largest
+    distance over its 70 levels: 7.05, 3.66 and 5.68 mV at tt, slow and fast
+    in the clean-clone CI run of 77080d8 (extracted opamp, CMFB and bias). The offset comes from the charge that the CMFB's
     transmission gates inject; with ideal switches the same stage stays
     within 2 mV at every corner on its schematic. This is why the fault with
     the DAC halves swapped is refused instead of caught.

@@ -442,11 +442,13 @@ failing case, the fix and the run that covers it.
      - The transfer runs 4.35 us instead of 2.1 us, and the model bench
        simulates it again beside its own decks, which lengthens CI.
      - major
-     - Confirmed and not fixed. The transfer at slow took 3.7 minutes alone
-       before the change and 9.5 minutes after it with eight runs sharing
-       the 8 cores. The clean-clone CI run took 82 minutes while a schematic
-       run and the crossings shared the machine, over the 60-minute aim; the
-       model fault's three corners, one after another, are the longest part.
+     - The transfer at slow took 3.7 minutes alone before the change and
+       9.5 minutes after it with eight runs sharing the 8 cores. The
+       clean-clone CI run of ac153df took 82 minutes while a schematic run
+       and the crossings shared the machine; the model fault's three
+       corners, one after another, were the longest part. CI now gives the
+       stage every core, so each fault runs with two jobs, and the
+       clean-clone CI run of 77080d8 took 46.8 minutes.
      - the clean-clone CI run (README, section 2)
    * - DR-40
      - The predecessors of the memory block set the previous input, decision

@@ -150,18 +150,18 @@ and 0.03 pp apart, clean-clone CI run of ac153df), so the model follows the
 netlist and the fault is caught
 on the model's own row.
 
-.ci/run on a clean clone of ac153df, with shared/ beside it, an empty HOME
-and CI=true, ran for 82.1 minutes on 8 cores while a schematic run (2 jobs)
-and the crossings (3 jobs) shared the machine. The 199 tests passed; opamp,
+.ci/run on a clean clone of 77080d8, with shared/ beside it, an empty HOME
+and CI=true, ran for 46.8 minutes on 8 cores (two private single-job
+simulations shared the machine for part of it). The 203 tests passed; opamp,
 cmfb and bias each ended SIGNOFF PASS, the layout fault caught. In
-signoff/stage.toml every row passed (spec 22 of 22 in 43.8 minutes), but the
-fault with the two DAC halves swapped was not caught (faults 3 of 4 in 37.8
-minutes, design failure 1.31), so that run ended SIGNOFF FAIL. The fault is
-now a listed miss in signoff/pending, which turns the stage's verdict into
-SIGNOFF OPEN. That run is over CI's 60-minute aim. The transfer now
-simulates 4.35 us, the model bench simulates it again at each corner, and
-the model fault runs its three corners one after another, about 10 minutes
-each.
+signoff/stage.toml every row passed (spec 22 of 22 in 29.6 minutes, with the
+same figures as the run of ac153df), and three of the four faults were
+caught (16.7 minutes). The fault with the two DAC halves swapped is a listed
+miss in signoff/pending (design failures 1.31 and 1.32), so the stage ended
+SIGNOFF OPEN. The earlier run of ac153df took 82.1 minutes with other jobs
+on the machine; the stage now runs with every core, and its faults check
+gives each of its four faults two jobs, so the model fault's three corners
+no longer run one after another.
 
 Every row of the specification and of the project is met at every corner on
 its bench, and every part of the specification is built. Two findings of the
