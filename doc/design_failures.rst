@@ -682,5 +682,16 @@ a landed design would have to balance between the two plates of each
 refresh capacitor. With every booster on vcm the output switches' gates sit
 up to 0.25 V more than vdd above an output at vcm - 0.25 V, which the plan's
 rule for boosted gates forbids, so the output-side boosters stay on the
-outputs. The slow and fast corners and the transfer bench were not run on
-these variants.
+outputs. With that arrangement (pb_out- and cmc-side boosters on vcm, the
+output-side ones on the outputs) slow reads -2.38 / -3.35 / -3.37 mV and
+fast +0.78 / +0.08 / +0.22 mV, and on the transfer bench slow gives
+gain_error 0.381% and residue_memory 0.389 mV, as the ideal sources did, so
+the real boosters keep the settling. At tt the transfer bench refuses the
+record (-6.82 mV at the end of the prelude). Widening the pb_out- and
+cmc-side switches to 0.6 um, or the vcm-side ones, moved tt by under 0.8 mV.
+The common mode at tt dips 65 mV at the start of ph2 against 45 mV with the
+ideal sources and settles to about -7 mV within the phase, so the boosters'
+charge at the phase edges, not the switches' width, sets the offset there.
+None of this is in the product; the next step is a booster arrangement that
+balances that charge at all three corners, then DR-44, DR-45 and DR-47 to
+DR-48 before any layout.

@@ -542,7 +542,9 @@ transistor-level boosters on the schematic and confirmed.
      - major
      - Transistor-level boosters with bottom-plate and routing parasitics,
        read at slow on the transfer bench.
-     - none yet
+     - Run at slow only, on the schematic with estimated wiring: 0.381%
+       and 0.389 mV, as with the ideal sources (private run, design
+       failure 1.32); extraction not run
    * - DR-47
      - The cmc-side boosters' bottom-plate NMOS leaks from cmc in ph1 at ff,
        105 C (an estimated 10 to 100 nA, 1 to 15 mV of common mode).
