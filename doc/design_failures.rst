@@ -692,6 +692,10 @@ cmc-side switches to 0.6 um, or the vcm-side ones, moved tt by under 0.8 mV.
 The common mode at tt dips 65 mV at the start of ph2 against 45 mV with the
 ideal sources and settles to about -7 mV within the phase, so the boosters'
 charge at the phase edges, not the switches' width, sets the offset there.
+With real boosters on the ph1 switches and ideal sources on the ph2 ones tt
+reads -4.61 mV at zero input, and the other way round -4.07 mV, against
+-1.62 and -6.86 mV with all ideal and all real, so both phases' boosters
+add about the same.
 None of this is in the product; the next step is a booster arrangement that
 balances that charge at all three corners, then DR-44, DR-45 and DR-47 to
 DR-48 before any layout.
