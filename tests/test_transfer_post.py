@@ -256,7 +256,7 @@ def test_common_mode_offset_reads_at_every_level(tmp_path, capsys):
 @pytest.mark.parametrize("slope", [0.01, -0.01])
 def test_common_mode_worst_follows_the_largest_residue(tmp_path, capsys, slope):
     # 10 mV of common mode a volt of residue, either sign: the worst level is
-    # the one with the largest residue, 0.47 V in gives 0.44 V out.
+    # the one with the largest residue, +/-0.48 V in giving +/-0.46 V out.
     status, found = run(write_record(tmp_path / "r.dat", cm_error=-0.001,
                                      cm_of=lambda vres: slope * abs(vres)), capsys)
     assert status == 0
