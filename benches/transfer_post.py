@@ -110,6 +110,11 @@ def code_of(code1, code0, high):
 # Levels
 # ------------------------------------------------------------------------------
 
+def common_mode_at(record, time):
+    """Output common mode minus vcm at one instant."""
+    return value_at(record, "vocm", time) - value_at(record, "vcm", time)
+
+
 def levels(record, period, prelude, count, vdd):
     rows = []
     for index in range(count):
@@ -118,8 +123,7 @@ def levels(record, period, prelude, count, vdd):
             "vin": value_at(record, "vin", start + SAMPLE_AT),
             "vres": value_at(record, "vres", start + RESIDUE_AT),
             "vref": value_at(record, "vref", start + RESIDUE_AT),
-            "cm": (value_at(record, "vocm", start + RESIDUE_AT)
-                   - value_at(record, "vcm", start + RESIDUE_AT)),
+            "cm": common_mode_at(record, start + RESIDUE_AT),
             "d": code_of(value_at(record, "code1", start + period + CODE_AT),
                          value_at(record, "code0", start + period + CODE_AT), vdd),
         })
@@ -154,7 +158,7 @@ def prelude_cm(record, period, prelude):
     settle = []
     for cycle in range(prelude):
         time = cycle * period + RESIDUE_AT
-        settle.append(value_at(record, "vocm", time) - value_at(record, "vcm", time))
+        settle.append(common_mode_at(record, time))
     return settle
 
 

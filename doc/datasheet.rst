@@ -569,8 +569,9 @@ Output common mode
     residue (design failure 1.32). The transfer bench checks 5 mV at the end
     of its prelude, at zero input, and prints as cm_worst_mv the largest
     distance over its 70 levels: 7.05, 3.66 and 5.68 mV at tt, slow and fast
-    in the clean-clone CI run of 77080d8 (extracted opamp, CMFB and bias). The offset comes from the charge that the CMFB's
-    transmission gates inject; with ideal switches the same stage stays
+    in the clean-clone CI run of 77080d8 (extracted opamp, CMFB and bias).
+    The offset comes from the charge that the CMFB's transmission gates
+    inject; with ideal switches the same stage stays
     within 2 mV at every corner on its schematic. This is why the fault with
     the DAC halves swapped is refused instead of caught.
 
