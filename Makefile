@@ -137,7 +137,7 @@ schematic-plots: $(CELLS:%=doc/plots/%_sch.png)
 SHEET         := 2400 2000
 SHEET_sampler := 4800 2500
 SHEET_opamp   := 2800 1400
-SHEET_cmfb    := 2600 1400
+SHEET_cmfb    := 4000 2000
 
 doc/plots/%_sch.png: xschem/%.sch scripts/png_palette.py
 	@mkdir -p build/plots $(HOME)/.xschem

@@ -72,3 +72,12 @@ rtldp    xload.xsamp.bt_in_p level_ldp 1g noisy=0
 vtldp    level_ldp        0           {vdd + vcmlevel}
 rtldn    xload.xsamp.bt_in_n level_ldn 1g noisy=0
 vtldn    level_ldn        0           {vdd + vcmlevel}
+
+* The CMFB's phase-2 boosters hold their capacitors' top plates at the
+* reference plus vdd, the level that each reaches in the phase (outputs and
+* vcm sit together here).
+rtcb5    xcmfb.bt5        level_cb    1g noisy=0
+rtcb6    xcmfb.bt6        level_cb    1g noisy=0
+rtcb7    xcmfb.bt7        level_cb    1g noisy=0
+rtcb8    xcmfb.bt8        level_cb    1g noisy=0
+vtcb     level_cb         0           {vdd + vcmlevel}

@@ -1,6 +1,6 @@
-* stress.sp: voltages across every sampler device over the staircase
+* stress.sp: voltages across every sampler and CMFB device over the staircase
 * ==============================================================================
-* stress.sp                   Sampler device voltages over the staircase
+* stress.sp                   Sampler and CMFB device voltages, staircase
 * ==============================================================================
 
 .param rail_start = {vdd}
@@ -32,6 +32,15 @@ save vdd vinp vinn xdut.xp xdut.xn voutp voutn vrefp vrefn vcmx vcm ph1 ph2
 + xdut.xsamp.ph2e xdut.xsamp.ph1e_b xdut.xsamp.g1_m xdut.xsamp.g2_m
 + xdut.xsamp.g3_m xdut.xsamp.ph2f_b xdut.xsamp.g4_m xdut.xsamp.g5_m
 + xdut.xsamp.g6_m
++ xdut.cmc xdut.pb_out xdut.ph1b xdut.ph2b xdut.rpt xdut.rpb xdut.rnt xdut.rnb
++ xdut.xcmfb.g1 xdut.xcmfb.bt1 xdut.xcmfb.bb1 xdut.xcmfb.pg1 xdut.xcmfb.mid1
++ xdut.xcmfb.g2 xdut.xcmfb.bt2 xdut.xcmfb.bb2 xdut.xcmfb.pg2 xdut.xcmfb.mid2
++ xdut.xcmfb.g3 xdut.xcmfb.bt3 xdut.xcmfb.bb3 xdut.xcmfb.pg3 xdut.xcmfb.mid3
++ xdut.xcmfb.g4 xdut.xcmfb.bt4 xdut.xcmfb.bb4 xdut.xcmfb.pg4 xdut.xcmfb.mid4
++ xdut.xcmfb.g5 xdut.xcmfb.bt5 xdut.xcmfb.bb5 xdut.xcmfb.pg5 xdut.xcmfb.mid5
++ xdut.xcmfb.g6 xdut.xcmfb.bt6 xdut.xcmfb.bb6 xdut.xcmfb.pg6 xdut.xcmfb.mid6
++ xdut.xcmfb.g7 xdut.xcmfb.bt7 xdut.xcmfb.bb7 xdut.xcmfb.pg7 xdut.xcmfb.mid7
++ xdut.xcmfb.g8 xdut.xcmfb.bt8 xdut.xcmfb.bb8 xdut.xcmfb.pg8 xdut.xcmfb.mid8
 tran 0.25n 2.1u
 
 * Every net of the sampler under its own name in the cell
@@ -126,5 +135,32 @@ wrdata stress.dat vdd vss inp inn xp xn outp outn refp refn vcmx vcm ph1 ph2
 + bt_fl_n pg_fl_n m7_fl_n mid_fl_n ph1_f ph1_s1 ph1_s2 ph1d_b ph1d ph2_b ph2_f
 + ph2_d sel0_f sel1_f selb0_f selb1_f ph2e_b ph2e ph1e_b g1_m g2_m g3_m ph2f_b
 + g4_m g5_m g6_m
+
+* Every net of the CMFB under its own name in the cell
+let cmc = v(xdut.cmc)
+let pb_out = v(xdut.pb_out)
+let ph1b = v(xdut.ph1b)
+let ph2b = v(xdut.ph2b)
+let rpt = v(xdut.rpt)
+let rpb = v(xdut.rpb)
+let rnt = v(xdut.rnt)
+let rnb = v(xdut.rnb)
+foreach k 1 2 3 4 5 6 7 8
+  let g$k = v(xdut.xcmfb.g$k)
+  let bt$k = v(xdut.xcmfb.bt$k)
+  let bb$k = v(xdut.xcmfb.bb$k)
+  let pg$k = v(xdut.xcmfb.pg$k)
+  let mid$k = v(xdut.xcmfb.mid$k)
+end
+wrdata cmfb_stress.dat vdd vss outp outn cmc vcm pb_out ph1 ph2 ph1b ph2b
++ rpt rpb rnt rnb
++ g1 bt1 bb1 pg1 mid1
++ g2 bt2 bb2 pg2 mid2
++ g3 bt3 bb3 pg3 mid3
++ g4 bt4 bb4 pg4 mid4
++ g5 bt5 bb5 pg5 mid5
++ g6 bt6 bb6 pg6 mid6
++ g7 bt7 bb7 pg7 mid7
++ g8 bt8 bb8 pg8 mid8
 .endc
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# stress_post.py              Largest voltage across any sampler device
+# stress_post.py              Largest voltage across any device of a cell
 # ==============================================================================
 """Reads the stress bench record and prints how far the largest gate-source,
 gate-drain or drain-source voltage of any MOS device of a cell rises above the
@@ -81,7 +81,12 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--start", type=float, default=0.0)
+    parser.add_argument("--figure", default="stress_mv")
     arguments = parser.parse_args(argv)
+
+    if not arguments.figure.isidentifier():
+        print(f"stress_post: figure name {arguments.figure!r} is not a name", file=sys.stderr)
+        return 2
 
     vdd = supply_volts(arguments.vdd)
     if vdd is None:
@@ -98,7 +103,7 @@ def main(argv=None):
         return 1
 
     print(f"worst {name} v{pair} at {time * 1e9:.2f} ns, {len(parts)} devices read")
-    print(f"stress_mv = {above * 1e3:.2f}")
+    print(f"{arguments.figure} = {above * 1e3:.2f}")
     return 0
 
 

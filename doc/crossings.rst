@@ -68,6 +68,8 @@ writes the table of section 2.
 2. Results
 ==========
 
+These runs were made before the CMFB's switches were bootstrapped (design
+failures 1.33 and 1.34) and were not repeated on the bootstrapped CMFB.
 The figures below come from the drawn opamp, CMFB and bias, simulated from
 their merged extractions, with the sampler, comparators, CMFB capacitors and
 logic schematic. They were taken with the refresh capacitors of 6.5 x 6.5 um

@@ -35,7 +35,8 @@ biasing. A replica of one amplifier half sets the current of the PMOS adders
 so that the input pair and the mirror diodes track over process without
 cascodes in the bias (*A 1-V 10b 40MS/s Pipelined ADC with Low-Voltage
 Circuit Techniques in 0.18 um CMOS*, Section II). A switched-capacitor CMFB
-acts on part of the PMOS output sources. The sub-ADC is two current-mode
+acts on part of the PMOS output sources; its eight switches are single NMOS
+whose gates are bootstrapped by boosters on the cell's own clocks. The sub-ADC is two current-mode
 comparators sharing one input mirror (the same paper, Section III); each
 weighs the currents of its input devices against those of a pair on a
 resistor ladder between the references, so it trips where Vinp - Vinn
@@ -74,7 +75,8 @@ The blocks are listed in the following table.
        cascoded outputs
    * - cmfb
      - xschem/cmfb.sch, layout/cmfb.tcl
-     - switches of the switched-capacitor CMFB
+     - bootstrapped switches of the switched-capacitor CMFB, with their
+       boosters
    * - cmfb_caps
      - xschem/cmfb_caps.sch
      - CMFB sense and refresh MIM capacitors
@@ -199,10 +201,11 @@ The sign-off corners are given in the following table.
      - low
 
 Each block's shortest bench was also run at seven crossings of process, rail,
-temperature and passives on the drawn opamp, CMFB and bias (doc/crossings.rst).
-Every figure there meets its row. The tightest is the transfer's output
-common mode at ff, -40 C, 1.95 V, 4.9 mV from vcm at the end of the prelude
-against the bench's 5 mV.
+temperature and passives on the drawn opamp, CMFB and bias (doc/crossings.rst),
+before the CMFB's switches were bootstrapped. Every figure there met its row;
+the tightest was the transfer's output common mode at ff, -40 C, 1.95 V,
+4.9 mV from vcm at the end of the prelude against the bench's 5 mV. The
+crossings were not run again on the bootstrapped CMFB.
 
 5. Electrical Characteristics
 =============================
@@ -286,9 +289,11 @@ blocks are listed in the following table.
        1:2 with dummies, halves mirrored
    * - cmfb
      - layout/cmfb.tcl
-     - 10.6 x 17.2
-     - 50 fF
-     - p and n halves mirrored about the centre, clocks on full-width rails
+     - 51.0 x 20.7
+     - 194 fF
+     - p and n halves mirrored about the centre, each booster beside its
+       switch in a tile of its own with its own n-well, boosted nets kept
+       above a vss track
    * - bias
      - layout/bias.tcl
      - 55.2 x 48.4
@@ -478,7 +483,10 @@ Bootstrapped floating switches at a 1.35 V rail
     no transmission gate conducts between 0.45 V and 0.9 V there. The input
     and flip switches are NMOS with bootstrapped gates, sequenced so that no
     device sees more than its rail (the project's sampler_stress row), and
-    the bottom-plate switches are PMOS at vcmx = 1.00 V.
+    the bottom-plate switches are PMOS at vcmx = 1.00 V. The CMFB's switches
+    are bootstrapped too, which keeps their channel charge small enough to
+    hold the output common mode within a few millivolts of vcm (design
+    failures 1.32 to 1.34).
 
 Constant-gm core with its replica loop
     Feedback current biasing is kept as the paper draws it: a replica of one
@@ -555,25 +563,15 @@ fault gives 592 mismatches over the RTL and the netlist.
 The findings below are open, and each is written down in
 doc/design_failures.rst or signoff/pending.
 
-Gain error on the worst predecessor
-    The project's goal of 0.5% gain error on the worst predecessor class is
-    missed at slow (section 5), within the specification's 1.0%. The refresh
-    capacitors of the CMFB still join the outputs in ph2 through switches that
-    are subthreshold at slow, and the smallest refresh capacitor that keeps
-    the output common mode within 5 mV of vcm at every corner leaves a tail
-    (design failure 1.30).
-
-Output common mode
-    The output common mode moves with the residue: in a private extracted
-    run at tt it sits 4.4 mV from vcm at zero input and 7.6 mV at a +461 mV
-    residue (design failure 1.32). The transfer bench checks 5 mV at the end
-    of its prelude, at zero input, and prints as cm_worst_mv the largest
-    distance over its 70 levels: 7.05, 3.66 and 5.68 mV at tt, slow and fast
-    in the clean-clone CI run of 77080d8 (extracted opamp, CMFB and bias).
-    The offset comes from the charge that the CMFB's transmission gates
-    inject; with ideal switches the same stage stays
-    within 2 mV at every corner on its schematic. This is why the fault with
-    the DAC halves swapped is refused instead of caught.
+CMFB device stress
+    The project's cmfb_stress row is missed: the largest voltage across a
+    CMFB device reads 138, 159 and 142 mV above the rail at tt, slow and fast
+    on the drawn cell, against 50 mV (private run of the stress bench,
+    extracted, 2026-12-22). Each booster's bottom plate dips about 0.13 V
+    below vss as it is released, the rising clock pushes pg about 0.1 V above
+    vdd, and at slow an output switch's gate stands 0.85 vdd + 0.25 V above
+    its output at full swing. The row stands in signoff/pending with the
+    attempts of design failure 1.34.
 
 Memory block
     The memory block's predecessors set the previous input, decision and

@@ -696,6 +696,127 @@ With real boosters on the ph1 switches and ideal sources on the ph2 ones tt
 reads -4.61 mV at zero input, and the other way round -4.07 mV, against
 -1.62 and -6.86 mV with all ideal and all real, so both phases' boosters
 add about the same.
-None of this is in the product; the next step is a booster arrangement that
-balances that charge at all three corners, then DR-44, DR-45 and DR-47 to
-DR-48 before any layout.
+The next step was a booster arrangement that balances that charge at all
+three corners (design failure 1.33).
+
+1.33 Boosters on the sampler's late clocks
+------------------------------------------
+
+The 6.9 mV of design failure 1.32 came from the clocks, not from the
+boosters' charge. The sampler's booster clocks open its input switches about
+2.25 ns after ph1 falls, for bottom-plate sampling. Driven by them, the CMFB's
+ph1 switches stayed closed until 0.25 ns into ph2, and its ph2 switches until
+0.25 ns into the next ph1, while the outputs start their reset there and the
+common mode dips by about 113 mV. Private ngspice runs of the common-mode deck
+of design failure 1.32 (16 periods at zero input, schematic, tt, 2026-12-22)
+split it, in mV at the end of the prelude:
+
+===============================================================  ===========
+CMFB switches                                                    tt
+===============================================================  ===========
+boosters on the sampler's clocks, every booster on vcm           -7.25
+the same, the boosters' reference an ideal copy of vcm           -7.02
+ideal gate sources (gate = node + vdd, edges on ph1 and ph2)     -1.87
+the boosters on the cell's own clocks                            -1.64
+===============================================================  ===========
+
+The fix kept: each booster runs on the cell's own clocks, on with ph and its
+bottom plate grounded and its gate discharged with phb, so the CMFB's
+switches stay within their own phase and its ports do not change. The same
+deck at three corners (private ``signoff sim`` runs, schematic, zero /
++0.48 V / -0.48 V, mV):
+
+============================================  =====================  =====================  =====================
+boosters on the cell's clocks                 tt                     slow                   fast
+============================================  =====================  =====================  =====================
+5 x 5 um MIM boost capacitors                 -1.48 / -1.57 / -1.62  -1.66 / -1.24 / -1.33  +3.31 / +2.67 / +2.65
+nfet gate capacitors W 3 um, L 2 um           -1.69 / -1.80 / -1.82  -1.57 / -1.16 / -1.28  +3.28 / +2.64 / +2.63
+the same, the output boosters on vcm too      -1.73 / -1.70 / -1.72  -0.99 / -0.30 / -0.32  +3.01 / +2.39 / +2.34
+============================================  =====================  =====================  =====================
+
+With the MIM boost capacitors the transfer bench read gain_error 0.3834% and
+residue_memory 0.39 mV at slow (0.456% and 0.73 mV with the landed gates on
+the same netlists), and 0.2345% and 0.007 mV at tt, with the common mode
+within 1.9 mV of vcm over every level. Gate capacitors inside the cell keep
+the CMFB's ports and the cmfb_caps leaf as they were. Putting every booster
+on vcm takes the boosters' edges off the outputs (design review, DR-52). An
+output switch's gate then stands up to 0.85 vdd + 0.25 V above its output at
+full swing, which is more than vdd at slow (design failure 1.34).
+
+1.34 Boosters that did not start on the drawn cell
+--------------------------------------------------
+
+The first drawn cell (nfet boost capacitors W 3 um, L 2 um, pg pulled to vss
+through MB7 and MB7S in series, MB7S on phb) passed DRC and LVS, and on its
+extraction the transfer bench read gain_error 0.2436%, residue_memory
+0.013 mV and the common mode within 2.9 mV of vcm at tt. At slow and fast it
+refused the record: the common mode ended the prelude 333 mV below and 43 mV
+above vcm (private ``signoff sim`` runs, 2026-12-22). A short deck that saves
+the booster nets over eight periods showed the ph1 boosters' gates below vcm
+in the middle of their phase at slow and fast, so those switches never
+closed.
+
+- MB7 and MB7S pull pg low only while ph and phb are both high, which lasts
+  one delay of the kit inverter that makes phb. The extraction puts 2.8 fF of
+  wiring on pg, 5.8 fF on g and 3.5 fF on bt. With those loads estimated on
+  the schematic, slow failed the same way.
+- Fix: MB7 ties pg to the bottom plate, which MB1 holds at vss until phb
+  falls and MB4 then lifts to vcm, so the start no longer needs the overlap
+  (MB7S removed, design review DR-53). The boosters then started at every
+  corner, with a boost of 0.73 to 0.74 vdd.
+- With that boost the cmc-side switch had 0.55 V of gate drive at fast while
+  the outputs were still near 1.55 V after power-up, did not close, and held
+  the common mode there. The boost capacitor was doubled (W 3 um, L 4 um,
+  about 100 fF), which raised the boost to 0.85 vdd at every corner.
+
+The short deck's worst voltage across any device of boosters 1, 2, 5 and 6
+over its last three periods (schematic with the extracted loads estimated,
+mV above the rail, tt / slow / fast) stayed above the 50 mV of the stress
+rows in every variant tried:
+
+===================================================  =====================  ========================================
+booster variant                                      tt / slow / fast       worst
+===================================================  =====================  ========================================
+landed: pg to bb, MB4 W 0.42 L 0.5, MB5 W 1          119 / 112 / 115        MB8 Vds, pg below vss with bb
+MB4 W 0.42 L 0.15                                    95 / 105 / 72          MB8 Vds
+MB4 W 1 L 0.15                                       80 / 97 / 59           MB8 Vds; pg above vdd at fast
+MB4 W 1 L 0.15, MB5 W 0.42                           78 / 96 / 64           the same
+MB4 W 2 L 0.15, MB5 W 0.42                           71 / 93 / 64           the same
+MB4 W 1 L 0.15, MB5 W 0.42, MB8 pfet_01v8 L 0.15     82 / 96 / 63           the same
+MB1 on a delayed copy of phb (two inverters)         100 / 139 / 75         MB3 Vgs (phb above vdd), MB3C Vds
+a 1 x 1 um nfet capacitor on pg                      89 / 92 / 63           MB5 Vds, bt above vdd
+===================================================  =====================  ========================================
+
+Two edges remain. When phb falls, MB1 lets go of the bottom plate while
+MB5 is still charging the gate, so bb, and pg with it, dips about 0.1 V below
+vss until MB4 lifts it; and the rising ph pushes pg about 60 mV above vdd
+through MB8's channel before MB7 pulls it down. The sampler's boosters avoid
+both with clocks of their own, which release the bottom plate after the gate
+is up and slow the edge at MB8. Resizing MB4 and MB5 gains about
+20 mV and meets the row in no variant, so the drawn cell keeps them as they
+are. The cmfb_stress row stays open in signoff/pending with these attempts;
+the CMFB's own ground and discharge clocks are the next change.
+
+On the drawn cell as landed (extraction, private ``signoff sim`` runs of the
+transfer and stress benches, 2026-12-22):
+
+===========================  ==========  ==========  ==========
+figure                       tt          slow        fast
+===========================  ==========  ==========  ==========
+gain_error (%)               0.2426      0.4411      0.2585
+residue_memory (mV)          0.0071      0.6317      0.0096
+cm_error_mv                  1.88        1.25        3.16
+cm_worst_mv                  2.26        1.49        3.33
+power (mW)                   1.934       1.012       3.452
+cmfb_stress_mv               137.7       158.9       142.0
+===========================  ==========  ==========  ==========
+
+The common mode stays within 3.4 mV of vcm over every level at every corner,
+and with the DAC halves on swapped selects the transfer bench at tt now
+accepts the record (2.0 mV at the end of the prelude) and reads an input
+error of 248 mV, so function_typical catches that fault. The gain error at
+slow is 0.075 pp lower than with the transmission gates (0.5165%), within
+the project's goal of 0.5%. On the extraction the dip of the bottom plates
+reaches 0.14 V below vss, pg rises 0.10 V above vdd, and at slow the output
+switches' gates stand 0.159 V more than vdd above their outputs at full
+swing, so the stress row reads higher than the schematic estimate above.

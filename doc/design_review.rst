@@ -482,7 +482,9 @@ support is a schematic run with ideal gate sources (design failure 1.32).
 One reviewer had only the requirements and that plan. Nothing of it is
 built, so every finding below is open; the figures in the failing cases are
 the reviewer's hand estimates. DR-42 and DR-43 were then run with
-transistor-level boosters on the schematic and confirmed.
+transistor-level boosters on the schematic and confirmed. The bootstrapped
+CMFB was then built in a changed form (sixth round), and the last column
+gives each finding's state after it.
 
 .. list-table::
    :header-rows: 1
@@ -503,8 +505,9 @@ transistor-level boosters on the schematic and confirmed.
      - major
      - Reference the cmc-side boosters to pb_out; integrate the current into
        cmc over a cycle with transistor-level boosters.
-     - Confirmed, not fixed: with boosters on cmc the common mode ended
-       911 mV from vcm at tt (private run, design failure 1.32)
+     - Confirmed with boosters on cmc (911 mV of common-mode error at tt,
+       private run, design failure 1.32). Fixed by taking every booster's
+       reference from vcm; the transfer bench on the drawn cell (CI)
    * - DR-43
      - The same charge loads pb_out (a replica line, undecoupled) at each ph1
        start and the outputs at each ph2 start; a pb_out that has not
@@ -512,10 +515,10 @@ transistor-level boosters on the schematic and confirmed.
        give a differential kick.
      - major
      - The same run with pb_out's own source impedance.
-     - Confirmed, not fixed: with the cmc-side boosters on pb_out the line
-       dips about 80 mV at each phase start and the common mode ends 61 mV
-       from vcm at tt; with every booster on vcm, 6.9 mV (private runs,
-       design failure 1.32)
+     - Confirmed on pb_out (80 mV dips, 61 mV of common-mode error at tt,
+       private run). No booster loads pb_out or an output in the built
+       cell; the 6.9 mV left with every booster on vcm came from the
+       sampler's late clocks (design failure 1.33)
    * - DR-44
      - A gate at node + vdd on a node near vdd - 0.55 V reaches about
        3.55 V at fast. The rule that a boosted gate never exceeds its source
@@ -525,7 +528,11 @@ transistor-level boosters on the schematic and confirmed.
      - major
      - Extend the stress bench to every terminal pair and junction of each
        booster device at every corner and during start-up.
-     - none yet
+     - The stress bench reads every CMFB device's gate-source, gate-drain
+       and drain-source voltage after settling (project row cmfb_stress,
+       138, 159 and 142 mV at tt, slow and fast on the drawn cell, missed
+       and pending, design failure 1.34). Junctions, gate to bulk and
+       start-up are not read
    * - DR-45
      - At power-up cmc is undefined, gates can reach 2 vdd on outputs driven
        to the rail, cmc can be coupled past a rail, both phases' switches
@@ -533,7 +540,10 @@ transistor-level boosters on the schematic and confirmed.
      - major
      - Power-up transients at both extreme corners with 1 and 10 us ramps,
        clocks early and late, cmc from 0 and from vdd.
-     - none yet
+     - The cmstart bench (1 us ramp, empty CMFB capacitors) at the three
+       corners in CI. A start-up lock at fast with a weak boost was found
+       and fixed (design failure 1.34). The 10 us ramp, clock timing and
+       cmc from vdd are not run
    * - DR-46
      - A real booster gives about (Cb vdd - Cg Vn)/(Cb + Cg) of gate drive,
        body effect at a 0.78 V source lowers the overdrive further, and the
@@ -542,15 +552,17 @@ transistor-level boosters on the schematic and confirmed.
      - major
      - Transistor-level boosters with bottom-plate and routing parasitics,
        read at slow on the transfer bench.
-     - Run at slow only, on the schematic with estimated wiring: 0.381%
-       and 0.389 mV, as with the ideal sources (private run, design
-       failure 1.32); extraction not run
+     - The transfer bench on the drawn cell at every corner: 0.4411% at
+       slow (private run, design failure 1.34; CI). The boost measured on
+       the schematic with the extracted loads is 0.85 vdd
    * - DR-47
      - The cmc-side boosters' bottom-plate NMOS leaks from cmc in ph1 at ff,
        105 C (an estimated 10 to 100 nA, 1 to 15 mV of common mode).
      - major
      - An operating point in the ph1 state at fast, current into cmc.
-     - none yet
+     - Not run. The refresh restores cmc every period, and the transfer
+       bench at fast holds the common mode (CI), which bounds the effect
+       but does not measure the leakage
    * - DR-48
      - The 2 ns non-overlap must hold through corner-dependent booster
        delays; the CMFB's ph2 switches opening before the next stage samples
@@ -559,7 +571,9 @@ transistor-level boosters on the schematic and confirmed.
      - major
      - Every gate edge against the next-stage sampler's at each corner,
        with a skew sweep of +/-0.5 ns.
-     - none yet
+     - The boosters now follow the cell's own ph and phb, so each switch
+       opens within its own phase (design failure 1.33). The edges were
+       not compared with the next stage's and no skew sweep was run
    * - DR-49
      - Eight nets swinging to 3.55 V beside cmc and the Cr plates couple
        about 2 mV a 0.1 fF; the boost capacitors' parasitics stay outside
@@ -568,20 +582,111 @@ transistor-level boosters on the schematic and confirmed.
      - minor
      - Layout with shields and mirrored halves; the extraction read with
        the boosters drawn.
-     - none yet
+     - Drawn: halves mirrored, g and bt kept above a vss track that
+       shields the signal tracks, one n-well per booster. The extraction
+       is simulated in CI; the coupling capacitances were not listed
    * - DR-50
      - Booster power (an estimated 10 to 20 uW) and the added load on the
        shared clock edges.
      - minor
      - Power row and clock edge rates read on the changed stage.
-     - none yet
+     - Power row on the transfer bench (CI). Clock edge rates not read
    * - DR-51
      - Threshold spread of a 0.42 um device gives unequal on-resistance
        between the halves, on the doublet the change aims at.
      - minor
      - A mismatch run of the loop bench on the changed CMFB.
-     - none yet
+     - Not run
 
 The reviewer's advice was to run transistor-level boosters (with the
 cmc-side ones referenced to pb_out as a variant) and the power-up
-transients before any layout. The landed CMFB stays until then.
+transients before any layout. The boosters were run first; the power-up
+transients were not, beyond the cmstart bench.
+
+6. Sixth round
+==============
+
+Transistor-level runs showed that the sampler's late clocks, not the
+boosters' charge, set the common mode (design failure 1.33). The changed
+plan put to review clocks each booster from the cell's own ph and phb,
+takes the ph1 and cmc-side boosters' reference from vcm and the output-side
+ones from their outputs, and uses nfet gate capacitors of W 3 um, L 2 um as
+boost capacitors inside the cell. One reviewer had only the requirements and
+that plan; the failing cases give the reviewer's hand estimates. The table
+lists each finding with the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Covered by
+   * - DR-52
+     - Boosters referenced to the outputs push current into them from
+       the ph2 falling edge, through MB8, MB6 and MB4, and then pull it to
+       vss through MB4 and MB1, as the next stage samples; the charge
+       follows the output level, so part of it is differential (an estimated
+       10 to 30 fC).
+     - major
+     - Reference the output-side boosters to vcm; shorten the turn-off.
+     - Every booster takes vcm, so no booster current reaches an output
+       (design failure 1.33). The kick was not measured
+   * - DR-53
+     - pg falls only while ph and phb overlap (one inverter delay), so a
+       booster may not start; too long an overlap drains the boost.
+     - major
+     - Pull pg to the bottom plate through MB7 instead of to vss.
+     - Confirmed on the first drawn cell at slow and fast and fixed as
+       proposed (design failure 1.34); the transfer bench on the drawn
+       cell at every corner (CI). The edge-rate sweep was not run
+   * - DR-54
+     - vcm then carries six boosters' charge at each edge, and the
+       vcm-side refresh switches sample it.
+     - major
+     - A local, filtered copy of vcm for the boosters.
+     - Not built. With the sampler's clocks an ideal copy of vcm moved the
+       common mode by 0.23 mV at tt (design failure 1.33); the source
+       resistance sweep was not run
+   * - DR-55
+     - The gate capacitor was not simulated at tt, and the gate and
+       bottom-plate loads are under-counted, so the boost is lower than
+       assumed.
+     - major
+     - Simulate it and size it for a boost of at least 0.9 vdd at slow.
+     - Run at three corners (design failure 1.33). The extracted loads
+       gave 0.74 vdd, and the capacitor was doubled to W 3 um, L 4 um for
+       0.85 vdd (design failure 1.34)
+   * - DR-56
+     - The fast corner sits near the 5 mV check of the transfer bench, and
+       coupling from the boosted nets adds to it.
+     - major
+     - Shield and mirror the layout; centre the fast offset.
+     - The transfer bench on the drawn cell at fast: 3.16 mV at the end of
+       the prelude, 3.33 mV over every level (private run, design failure
+       1.34; CI prints both)
+   * - DR-57
+     - With vcm as reference, the pb_out- and cmc-side switches lose
+       overdrive as the rail rises: about 0.15 V at ss, -40 C, 1.95 V.
+     - minor
+     - Reference them to pb_out, or raise the boost.
+     - Confirmed at fast during start-up (a 0.55 V drive did not close the
+       cmc-side switch) and fixed by raising the boost to 0.85 vdd (design
+       failure 1.34). The ss, 1.95 V crossing was not run
+   * - DR-58
+     - At power-up, with the outputs near a rail, a gate can reach about
+       2.9 V across a switch.
+     - minor
+     - A local reference; a preset for cmc.
+     - Not run: the stress bench reads from 780 ns, after start-up
+   * - DR-59
+     - bt can fall below vdd - 0.6 V when the gate discharges, forward
+       biasing MB2's drain into the booster's n-well.
+     - minor
+     - Guard rings; a stronger recharge.
+     - Read from the stress bench's record on the drawn cell (private run,
+       2026-12-22): bt stays within 0.28, 0.23 and 0.36 V below vdd at tt,
+       slow and fast. No guard rings were drawn; latch-up rules were not
+       run

@@ -38,8 +38,9 @@ def write_record(path, nets=None, drop=None, text=None):
     return path
 
 
-def run(path, capsys, cell="pair", start=None):
+def run(path, capsys, cell="pair", start=None, figure=None):
     extra = [] if start is None else ["--start", str(start)]
+    extra += [] if figure is None else ["--figure", figure]
     status = post.main(["--record", str(path), "--netlist", NETLIST, "--cell", cell,
                         "--vdd", str(VDD)] + extra)
     captured = capsys.readouterr()
@@ -98,6 +99,19 @@ def test_start_after_the_record_fails(tmp_path, capsys):
     status, found, _ = run(write_record(tmp_path / "r.dat"), capsys, start=1e-6)
     assert status == 1
     assert "stress_mv" not in found
+
+
+def test_figure_takes_the_given_name(tmp_path, capsys):
+    record = write_record(tmp_path / "r.dat", {"g1": (5e-9, 0.6 + VDD + 0.3)})
+    status, found, _ = run(record, capsys, figure="cmfb_stress_mv")
+    assert status == 0
+    assert found == {"cmfb_stress_mv": pytest.approx(300.0, abs=0.01)}
+
+
+def test_figure_name_with_a_space_fails(tmp_path, capsys):
+    status, found, _ = run(write_record(tmp_path / "r.dat"), capsys, figure="cmfb stress")
+    assert status == 2
+    assert found == {}
 
 
 # ------------------------------------------------------------------------------

@@ -36,7 +36,7 @@ The blocks are listed in the following table.
 |-------------|---------------------------|---------|
 | bias        | xschem/bias.sch           | constant-gm core on a high_po resistor, replica half and feedback loop, start-up |
 | opamp       | xschem/opamp.sch          | current-mirror OTA, NMOS pair with cascoded tail, B = 2, low-voltage cascoded outputs |
-| cmfb        | xschem/cmfb.sch           | switches of the switched-capacitor CMFB on part of the PMOS output sources |
+| cmfb        | xschem/cmfb.sch           | bootstrapped switches and their boosters, of the switched-capacitor CMFB on part of the PMOS output sources |
 | cmfb_caps   | xschem/cmfb_caps.sch      | CMFB sense and refresh MIM capacitors |
 | comparators | xschem/comparators.sch    | two current-mode comparators on one mirror, high_po threshold ladder |
 | sampler     | xschem/sampler.sch        | MIM capacitors, bootstrapped input and flip switches with their sequencing, DAC and reset switches |
@@ -163,14 +163,21 @@ on the machine; the stage now runs with every core, and its faults check
 gives each of its four faults two jobs, so the model fault's three corners
 no longer run one after another.
 
-Every row of the specification and of the project is met at every corner on
-its bench, and every part of the specification is built. Two findings of the
-project stand open in signoff/pending. The goal of 0.5% gain error on the
-worst predecessor class is missed at slow (0.5165%, within the 1.0% limit),
-because the CMFB's refresh capacitors still join the outputs in ph2 behind
-switches that are subthreshold at slow (design failures 1.28 to 1.30). The
-noise rows are stretch rows and miss 200 uVrms at tt and fast on the noise
-bench and at fast in the model.
+The CMFB's switches are now single NMOS with bootstrapped gates (design
+failures 1.32 to 1.34), drawn in layout/cmfb.tcl. Private `signoff sim` runs
+on the drawn cell (extracted, 2026-12-22) read gain_error 0.2426%, 0.4411%
+and 0.2585% and residue_memory 0.0071, 0.6317 and 0.0096 mV at tt, slow and
+fast, with the output common mode within 3.4 mV of vcm over every level, and
+the fault with the DAC halves swapped is caught there (function_typical
+reads 248 mV). The project's goal of 0.5% gain error on the worst
+predecessor class is met at every corner in those runs.
+
+Every row of the specification is met at every corner on its bench, and
+every part of the specification is built. The project's cmfb_stress row is
+missed (138, 159 and 142 mV above the rail against 50 mV) and stands in
+signoff/pending with its attempts (design failure 1.34). The noise rows are
+stretch rows and miss 200 uVrms at tt and fast on the noise bench and at
+fast in the model.
 
 ## 3. Use
 
