@@ -233,7 +233,30 @@ periodic noise analysis.
 .. include:: datasheet_tables.rst
 
 The tables are written by scripts/datasheet_tables.py from the values.csv of
-the two runs (`make datasheet-tables`).
+the two runs (`make datasheet-tables`). They were taken before the CMFB's
+switches were bootstrapped. The clean-clone CI run of a5e85f2 (2026-12-22),
+on the drawn, bootstrapped CMFB, read the extracted figures in the
+following table; the schematic column was not taken again.
+
+=================  ==========  ==========  ==========  ===========
+row                tt          slow        fast        limit
+=================  ==========  ==========  ==========  ===========
+gain_error         0.2426      0.4411      0.2585      1 %
+residue_memory     0.0071      0.6317      0.0096      1 mV
+loop_ugf           117.7       80.1        165.3       45 MHz
+phase_margin       73.7        78.2        68.6        55 deg
+cm_phase_margin    93.2        96.7        99.2        45 deg
+cm_ugf             60.8        59.7        34.1        25 MHz
+cm_startup         5           7           7           15 periods
+model_agreement    0.004       0.094       0.011       0.3 pp
+sampler_stress     37.2        33.4        46.8        50 mV
+cmfb_stress        137.7       158.9       142.0       50 mV
+noise (stretch)    221.7       178.0       279.8       200 uVrms
+model_noise        198.0       162.7       245.9       200 uVrms
+power              1.934                               4 mW
+=================  ==========  ==========  ==========  ===========
+
+cmfb_stress is missed and stands in signoff/pending (section 12).
 
 6. Typical Characteristics
 ==========================
@@ -519,11 +542,12 @@ Common-mode levels
 CI (.ci/run) builds the netlists, the logic and the layouts from source, runs
 the project's tests, and runs `signoff run` on signoff/opamp.toml,
 signoff/cmfb.toml, signoff/bias.toml and signoff/stage.toml. In the stage
-run of section 5 every row was met and three of the four faults were caught.
-The fault with the DAC halves swapped moves the output common mode 7.9 mV
-from vcm at tt, so the transfer bench refuses its record and
-function_typical gives no value. It is a listed miss in signoff/pending
-(design failures 1.31 and 1.32). The
+run of section 5 every row was met and three of the four faults were caught:
+with the CMFB's transmission gates the fault with the DAC halves swapped
+moved the output common mode 7.9 mV from vcm at tt, so the transfer bench
+refused its record (design failures 1.31 and 1.32). In the clean-clone CI
+run of a5e85f2, on the bootstrapped CMFB, all four were caught and every row
+but cmfb_stress was met. The
 planted faults, each a patch applied to a copy of the project, are listed in
 the following table with the check that catches each.
 
@@ -570,8 +594,9 @@ CMFB device stress
     extracted, 2026-12-22). Each booster's bottom plate dips about 0.13 V
     below vss as it is released, the rising clock pushes pg about 0.1 V above
     vdd, and at slow an output switch's gate stands 0.85 vdd + 0.25 V above
-    its output at full swing. The row stands in signoff/pending with the
-    attempts of design failure 1.34.
+    its output at full swing. ph1b and ph2b, from the kit inverters beside
+    the cell, already rise up to 93 mV above vdd at fast. The row stands in
+    signoff/pending with the attempts of design failure 1.34.
 
 Memory block
     The memory block's predecessors set the previous input, decision and

@@ -820,3 +820,8 @@ the project's goal of 0.5%. On the extraction the dip of the bottom plates
 reaches 0.14 V below vss, pg rises 0.10 V above vdd, and at slow the output
 switches' gates stand 0.159 V more than vdd above their outputs at full
 swing, so the stress row reads higher than the schematic estimate above.
+The clocks that reach the cell set a floor as well: in the same records ph1b
+and ph2b, from the kit inverters beside the cell, rise up to 85 and 93 mV
+above vdd at tt and fast (ph1 and ph2 up to 39 mV), so every device gated by
+phb reads that much before any booster edge. Meeting the row needs the
+boosters' clocks made inside the cell, as the sampler makes its own.

@@ -65,7 +65,8 @@ and the record of the port, are in doc/datasheet.rst. The table gives each
 row of the specification, and the project's own rows, at the three sign-off
 corners, in three columns a corner. It is written by
 scripts/datasheet_tables.py (`make datasheet-tables`) from the values.csv of
-two runs of 2026-12-21 on commit ac153df.
+two runs of 2026-12-21 on commit ac153df, before the CMFB's switches were
+bootstrapped; the figures of the CI run of a5e85f2 follow the tables.
 
 - ext: the `signoff run signoff/stage.toml` of a clean-clone CI run, on the
   drawn opamp, CMFB and bias, each simulated from Magic's C-only extraction
@@ -122,14 +123,14 @@ rows are stretch rows, printed and gating nothing.
 The drawn blocks are listed in the following table. Each has its own
 configuration, which holds zero DRC errors in the KLayout deck and Magic's
 full rules, an LVS match and one row on the extracted block, and CI runs
-them beside the stage. Their figures are those of the block runs in the
-clean-clone CI run of commit ac153df (2026-12-21). The layouts did not change
-in that commit, but the benches' next-stage load and CMFB capacitors did.
+them beside the stage. The opamp's and bias's figures are those of the block
+runs in the clean-clone CI run of commit ac153df (2026-12-21), the cmfb's
+those of its block run in the clean-clone CI run of a5e85f2 (2026-12-22).
 
 | block | script          | size (um)     | wiring | matching | row on the extracted block (tt / slow / fast) |
 |-------|-----------------|---------------|--------|----------|------------------------------------------------|
 | opamp | layout/opamp.tcl | 91.4 x 81.3  | 1542 fF | input pair common-centroid (ABBA) with dummies, M3:M4 interdigitated 1:2 with dummies, halves mirrored | phase_margin 73.2 / 78.5 / 69.8 deg |
-| cmfb  | layout/cmfb.tcl  | 10.6 x 17.2  | 50 fF | p and n halves mirrored about the centre, clocks on full-width rails | cm_phase_margin 97.0 / 94.7 / 94.5 deg |
+| cmfb  | layout/cmfb.tcl  | 51.0 x 20.7  | 194 fF | p and n halves mirrored about the centre, each booster beside its switch with its own n-well, boosted nets above a vss track | cm_phase_margin 92.6 / 95.5 / 99.2 deg |
 | bias  | layout/bias.tcl  | 55.2 x 48.4  | 226 fF | MN1 and MN2 common-centroid (B B A B B) with dummies, replica devices together | bias_startup 0.14 / 0 / 0.26 us |
 
 Every drawn device keeps its schematic finger width, or for M6 and M8 of the
@@ -138,39 +139,36 @@ finger width (design failure 1.18). The wiring column is Magic's total
 wiring capacitance.
 
 The planted faults are each a patch that sign-off applies to a copy of the
-project. Four of the five were caught in the runs above; the two DAC halves
-on swapped selects (function_typical) were not, as the next paragraph says.
-The others are the flip bootstraps switched on from the input
-bootstraps' net (loop_ugf), one flip capacitor unit at the boost
-capacitors' size (model_gain_error), a via left out of each opamp mirror's gate (lvs, in
-signoff/opamp.toml) and a vrefn select taken from one comparator rail
-(logic_bench). Under the small flip unit the model reads 4.35%, 4.14% and
-4.39% at tt, slow and fast and the stage 4.39%, 4.17% and 4.41% (0.04, 0.03
-and 0.03 pp apart, clean-clone CI run of ac153df), so the model follows the
-netlist and the fault is caught
-on the model's own row.
+project. All five were caught in the clean-clone CI run of a5e85f2
+(2026-12-22): the two DAC halves on swapped selects (function_typical), the
+flip bootstraps switched on from the input bootstraps' net (loop_ugf), one
+flip capacitor unit at the boost capacitors' size (model_gain_error), a via
+left out of each opamp mirror's gate (lvs, in signoff/opamp.toml) and a vrefn
+select taken from one comparator rail (logic_bench). Under the small flip
+unit the model reads 4.35%, 4.14% and 4.39% at tt, slow and fast and the
+stage 4.39%, 4.17% and 4.41% (clean-clone CI run of ac153df), so the model
+follows the netlist and the fault is caught on the model's own row.
 
-.ci/run on a clean clone of 77080d8, with shared/ beside it, an empty HOME
-and CI=true, ran for 46.8 minutes on 8 cores (two private single-job
-simulations shared the machine for part of it). The 203 tests passed; opamp,
-cmfb and bias each ended SIGNOFF PASS, the layout fault caught. In
-signoff/stage.toml every row passed (spec 22 of 22 in 29.6 minutes, with the
-same figures as the run of ac153df), and three of the four faults were
-caught (16.7 minutes). The fault with the two DAC halves swapped is a listed
-miss in signoff/pending (design failures 1.31 and 1.32), so the stage ended
-SIGNOFF OPEN. The earlier run of ac153df took 82.1 minutes with other jobs
-on the machine; the stage now runs with every core, and its faults check
-gives each of its four faults two jobs, so the model fault's three corners
-no longer run one after another.
+.ci/run on a clean clone of a5e85f2, with shared/ beside it, an empty HOME
+and CI=true, exited 0 after 79.2 minutes on 8 cores, while a private
+schematic run of three jobs shared the machine throughout. The 205 tests
+passed; opamp, cmfb and bias each ended SIGNOFF PASS, the layout fault
+caught. In signoff/stage.toml 22 of 23 rows passed (spec in 47.9 minutes)
+and all four faults were caught (30.9 minutes); cmfb_stress is missed and
+listed in signoff/pending, so the stage ended SIGNOFF OPEN. The run of
+d1d4876, with the machine to itself, took 44.0 minutes.
 
 The CMFB's switches are now single NMOS with bootstrapped gates (design
-failures 1.32 to 1.34), drawn in layout/cmfb.tcl. Private `signoff sim` runs
-on the drawn cell (extracted, 2026-12-22) read gain_error 0.2426%, 0.4411%
-and 0.2585% and residue_memory 0.0071, 0.6317 and 0.0096 mV at tt, slow and
-fast, with the output common mode within 3.4 mV of vcm over every level, and
-the fault with the DAC halves swapped is caught there (function_typical
-reads 248 mV). The project's goal of 0.5% gain error on the worst
-predecessor class is met at every corner in those runs.
+failures 1.32 to 1.34), drawn in layout/cmfb.tcl. The rows table at the top of this section is of
+ac153df, before that change. The CI run of a5e85f2 (extracted) read
+gain_error 0.2426%, 0.4411% and 0.2585%, residue_memory 0.0071, 0.6317 and
+0.0096 mV, loop_ugf 117.7, 80.1 and 165.3 MHz, phase_margin 73.7, 78.2 and
+68.6 deg, cm_ugf 60.8, 59.7 and 34.1 MHz, cm_startup 5, 7 and 7 periods,
+sampler_stress 37.2, 33.4 and 46.8 mV and noise 221.7, 178.0 and 279.8 uVrms
+at tt, slow and fast, power 1.934 mW at tt and model_agreement at most
+0.094 pp. The output common mode stays within 3.4 mV of vcm over every level
+(cm_worst_mv in the transfer bench's log), and the project's goal of 0.5%
+gain error on the worst predecessor class is met at every corner.
 
 Every row of the specification is met at every corner on its bench, and
 every part of the specification is built. The project's cmfb_stress row is
