@@ -155,8 +155,12 @@ schematic run of three jobs shared the machine throughout. The 205 tests
 passed; opamp, cmfb and bias each ended SIGNOFF PASS, the layout fault
 caught. In signoff/stage.toml 22 of 23 rows passed (spec in 47.9 minutes)
 and all four faults were caught (30.9 minutes); cmfb_stress is missed and
-listed in signoff/pending, so the stage ended SIGNOFF OPEN. The run of
-d1d4876, with the machine to itself, took 44.0 minutes.
+listed in signoff/pending, so the stage ended SIGNOFF OPEN. A second
+clean-clone run, of 49d10d1 (documents and pending reasons only) with the
+machine to itself, exited 0 after 61.7 minutes with the same verdicts (spec
+in 38.7 minutes, faults in 22.6 minutes), against 44.0 minutes for d1d4876:
+the bootstrapped CMFB's edges lengthen each transfer run to 22 to 23
+minutes a corner, so CI now misses its aim of 60 minutes.
 
 The CMFB's switches are now single NMOS with bootstrapped gates (design
 failures 1.32 to 1.34), drawn in layout/cmfb.tcl. The rows table at the top of this section is of
